@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Trim bench on a column slice: the search code by code, then every row written and read with its result."""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from gen_benches import PERIOD, ROWS, SETUP, Stimulus, edge_time  # noqa: E402
+from measure import MeasureError, count_errors, read_values  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SEARCH_ROW = 15
+STRONGEST_CODE = 5
+DEFAULT_CODE = 2
+FAILED_CODE = 7
+# the slice is data bit 0, where the search's checkerboard (16'hAAAA) holds 0
+CHECKERBOARD_BIT = 0
+# gate and wire load of the 15 columns that the slice leaves out
+OTHER_COLUMNS_WORDLINE = "15f"
+OTHER_COLUMNS_FOOTER = "20f"
+
+
+def initial_data():
+    return {row: row % 2 for row in range(ROWS)}
+
+
+def slice_lines():
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(ROOT, 'cells', 'haisram6_column.spice')}", "", "vdd vdd 0 {vdd}"]
+    latched = [(f"addr{bit}", f"a{bit}", f"ab{bit}") for bit in range(4)]
+    latched += [("din0", "dq0", "dqb0"), ("we", "wq", "wqb")]
+    latched += [(f"ft{bit}", f"c{bit}", f"cb{bit}") for bit in range(3)]
+    lines += ["vs_own s_own 0 0", "rs_own s_own own 1k", "vs_trim_start s_trim_start 0 {vdd}",
+              "rs_trim_start s_trim_start trim_start 1k", "xsel own trim_start sel selb vdd 0 haisram6_inselect"]
+    for pin, true, complement in latched:
+        lines.append(f"xl_{pin} {pin} 0 sel selb len lenb {true} {complement} vdd 0 haisram6_inlatch")
+    rows = range(ROWS)
+    wordlines = " ".join(f"wl{row}" for row in rows) + " " + " ".join(f"wlb{row}" for row in rows)
+    lines += ["xtiming clk wq hold_en pd0 pd1 pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vdd 0 haisram6_timing",
+              f"xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul {wordlines} vdd 0 haisram6_decoder",
+              "xftbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb ftb vdd 0 haisram6_ftbias",
+              f"xcol bl {wordlines} wrp wrpb hld hldb ftb vdd 0 haisram6_column",
+              "xio bl dq0 dqb0 pdis wde wdeb rde rdeb dout vdd 0 haisram6_colio",
+              "xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1",
+              f"cwftb ftb 0 {OTHER_COLUMNS_FOOTER}"]
+    for row in rows:
+        lines += [f"cwwl{row} wl{row} 0 {OTHER_COLUMNS_WORDLINE}", f"cwwlb{row} wlb{row} 0 {OTHER_COLUMNS_WORDLINE}"]
+    wave = f"pulse(0 {{vdd}} {PERIOD:.9g} 5n 5n {PERIOD / 2 - 5e-9:.9g} {PERIOD:.9g})"
+    lines += [f"vs_clk s_clk 0 {wave}", "rs_clk s_clk clk 1k"]
+    return lines
+
+
+class Slice:
+    """One deck of accesses on the slice, with what every read and cell must hold."""
+
+    def __init__(self, data):
+        self.stimulus = Stimulus()
+        self.data = dict(data)
+        self.cycle = 0
+        self.measures = []
+        self.checks = []
+        self.saves = {"dout", "ftb"}
+        for pin in ("hold_en", "pd0", "pd1", "we", "din0"):
+            self.stimulus.set(pin, 0.0, 0)
+
+    def access(self, row, code, write=None, expect=None):
+        time = 0.0 if self.cycle == 0 else edge_time(self.cycle - 1) + SETUP
+        for bit in range(4):
+            self.stimulus.set(f"addr{bit}", time, (row >> bit) & 1)
+        for bit in range(3):
+            self.stimulus.set(f"ft{bit}", time, (code >> bit) & 1)
+        self.stimulus.set("we", time, 0 if write is None else 1)
+        sample = edge_time(self.cycle + 1) - SETUP
+        if write is not None:
+            self.stimulus.set("din0", time, write)
+            self.data[row] = write
+            self.measures.append(f".meas tran ftb{self.cycle} max v(ftb) from={edge_time(self.cycle):.9g} "
+                                 f"to={sample:.9g}")
+        if expect is not None:
+            self.check(f"r{self.cycle}", "dout", sample, expect)
+        self.cycle += 1
+
+    def check(self, name, node, time, expect):
+        self.measures.append(f".meas tran {name} find v({node}) at={time:.9g}")
+        self.saves.add(node)
+        self.checks.append({"name": name, "kind": "bit", "expect": str(expect)})
+
+    def check_cells(self, tag):
+        time = edge_time(self.cycle) - SETUP
+        for row, value in self.data.items():
+            self.check(f"s{tag}_{row}", f"xcol.xcell{row}.q", time, value)
+
+    def deck(self, initial):
+        stop = edge_time(self.cycle) + PERIOD / 2
+        lines = ["haisram6 trim: column slice with all row drivers, i/o, timing and footer bias"]
+        lines += slice_lines() + self.stimulus.lines()
+        for row, value in initial.items():
+            lines.append(f".nodeset v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
+        lines += self.measures
+        lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
+                  f".tran 50n {stop:.9g}", ".control", "set num_threads=1", "run", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+def simulate(name, accesses, initial):
+    deck_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
+    log_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log")
+    with open(deck_path, "w") as handle:
+        handle.write(accesses.deck(initial))
+    result = subprocess.run(["ngspice", "-b", "-o", log_path, deck_path], capture_output=True, text=True,
+                            cwd=os.environ["SIGNOFF_DIR"])
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {log_path}")
+    values = read_values(log_path)
+    errors, margin = count_errors(accesses.checks, values, float(os.environ["SIGNOFF_VDD"]))
+    ftb = [value for key, value in values.items() if key.startswith("ftb")]
+    return errors, margin, max(ftb) if ftb else None
+
+
+def search_step(code):
+    """One code of the search: inverse with the strongest code, then both polarities with this one."""
+    board = CHECKERBOARD_BIT
+    accesses = Slice(initial_data())
+    accesses.access(SEARCH_ROW, STRONGEST_CODE, write=1 - board)
+    accesses.access(SEARCH_ROW, code, write=board)
+    accesses.access(SEARCH_ROW, code, expect=board)
+    accesses.access(SEARCH_ROW, code, write=1 - board)
+    accesses.access(SEARCH_ROW, code, expect=1 - board)
+    errors, _, _ = simulate(f"search_code{code}", accesses, initial_data())
+    return errors == 0
+
+
+def choose_code(passes):
+    """The search's result from its pass or fail per code, in the order it tries them."""
+    for code, passed in enumerate(passes):
+        if passed:
+            return min(code + 1, STRONGEST_CODE)
+    return FAILED_CODE
+
+
+def verify(name, code):
+    """Both polarities written and read in every row, every cell checked after each row's first write."""
+    initial = initial_data()
+    accesses = Slice(initial)
+    for row in range(ROWS):
+        flipped = 1 - initial[row]
+        accesses.access(row, code, write=flipped)
+        accesses.check_cells(f"{row}a")
+        accesses.access(row, code, expect=flipped)
+        accesses.access(row, code, write=initial[row])
+        accesses.access(row, code, expect=initial[row])
+    accesses.check_cells("end")
+    return simulate(name, accesses, initial)
+
+
+def main():
+    try:
+        passes = []
+        for code in range(STRONGEST_CODE + 1):
+            passes.append(search_step(code))
+            if passes[-1]:
+                break
+        found = choose_code(passes)
+        print(f"trim_code = {found}")
+        errors, margin, ftb = verify("trimmed", found)
+        print(f"write_ok = {int(errors == 0)}")
+        print(f"write_errors = {errors}")
+        print(f"margin_mv = {margin * 1e3:.2f}")
+        print(f"ftb_mv = {ftb * 1e3:.2f}")
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            errors, margin, _ = verify("default", DEFAULT_CODE)
+            print(f"default_ok = {int(errors == 0)}")
+            print(f"default_margin_mv = {margin * 1e3:.2f}")
+    except (MeasureError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
