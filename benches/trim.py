@@ -22,13 +22,30 @@ OTHER_COLUMNS_WORDLINE = "15f"
 OTHER_COLUMNS_FOOTER = "20f"
 
 
+def kit_cell(name):
+    """A kit cell's subcircuit from the PDK, for the dout load that no listed block uses."""
+    path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                        "sky130_fd_sc_hd.spice")
+    lines, inside = [], False
+    with open(path) as library:
+        for line in library:
+            if line.lower().startswith(f".subckt {name} "):
+                inside = True
+            if inside:
+                lines.append(line.rstrip())
+                if line.lower().startswith(".ends"):
+                    return lines
+    raise MeasureError(f"{name} is not in {path}")
+
+
 def initial_data():
     return {row: row % 2 for row in range(ROWS)}
 
 
 def slice_lines():
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {os.path.join(ROOT, 'cells', 'haisram6_column.spice')}", "", "vdd vdd 0 {vdd}"]
+             f".include {os.path.join(ROOT, 'cells', 'haisram6_column.spice')}", ""]
+    lines += kit_cell("sky130_fd_sc_hd__inv_1") + ["", "vdd vdd 0 {vdd}"]
     latched = [(f"addr{bit}", f"a{bit}", f"ab{bit}") for bit in range(4)]
     latched += [("din0", "dq0", "dqb0"), ("we", "wq", "wqb")]
     latched += [(f"ft{bit}", f"c{bit}", f"cb{bit}") for bit in range(3)]
@@ -100,7 +117,7 @@ class Slice:
             lines.append(f".nodeset v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
         lines += self.measures
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
-                  f".tran 50n {stop:.9g}", ".control", "set num_threads=1", "run", ".endc", ".end", ""]
+                  f".tran 100n {stop:.9g} 0 0.5u", ".control", "set num_threads=1", "run", ".endc", ".end", ""]
         return "\n".join(lines)
 
 

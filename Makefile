@@ -1,0 +1,32 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
+GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \
+             benches/retention.sp benches/hold_ratio.sp
+
+.PHONY: all netlists benches function test unit signoff clean
+
+all: function
+
+include mk/trim.mk
+
+netlists: build/haisram6_trim.spice
+
+benches: $(GENERATED)
+
+$(GENERATED) &: benches/gen_benches.py
+	$(PYTHON) benches/gen_benches.py
+
+function: netlists benches
+	$(SIGNOFF) sim signoff/haisram6.toml function --corner tt
+
+test: netlists benches unit trim-logic signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists benches
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of haisram6 was reviewed before any circuit was drawn, and a second set of cases was raised later
+against the same plan. Each finding below is kept with the failing case, its severity, the fix that the design
+carries and the bench, row or test that covers it. Where the cover is not yet in place, the row says which work
+will bring it and the item stands in signoff/pending.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Footer bias taken from string taps through an 8:1 TG charges ftb as a subthreshold follower at 0.55 V,
+       so codes 2 to 5 give one level.
+     - critical
+     - ftb hangs on a fixed string node and each code's TG shorts a lower node to VSS, so every switch has its
+       source at VSS and full gate drive.
+     - ``benches/ftbias.sp`` prints ftb per code and its settling; the trim bench prints ftb at the pulse end
+       (``trim.ftb_mv``) at every corner.
+   * - 2
+     - A pulse ended by a kit-cell delay chain ends before the bitline moves at fs, so every code fails.
+     - critical
+     - The pulse is ended by a replica bitline charged by replica cells, and a write also waits for a replica
+       wordline. The falling clk edge is a backstop.
+     - Rows function (every corner), read_access (slow) and trimmed_write (every corner, with mismatch). The
+       printed pulse margin is not yet in the benches and stands in signoff/pending.
+   * - 3
+     - A read through rising kit-cell stages takes 6 to 25 us at slow.
+     - critical
+     - Bitlines are pre-discharged to VSS, a read lowers wlb alone through one falling kit NAND with clk as a
+       direct input, and the sense path is custom.
+     - Row read_access at slow, and the project's row read_access_sf at sf.
+   * - 4
+     - With the wide pair simply off in hold, the droop follows the log of the NMOS to PMOS leakage ratio and
+       spans 3 to 290 mV over the corners.
+     - critical
+     - In hold each wide device's gate goes to its own rail, and the widths follow the column's leakage
+       proportion. Cell devices are sized for the SNM's 3 sigma.
+     - Rows hold_droop_vdd and hold_droop_gnd (standby bench, every corner) and hold_snm (30 samples, every
+       corner).
+   * - 5
+     - Bitlines held at VDD in standby bypass the rails through every TG PMOS, and the hold saving drops to
+       about 1.38.
+     - major
+     - Bitlines sit at VSS in standby. Benches hold half the columns at all ones and half at all zeros.
+     - Rows standby_current and hold_current_ratio, whose decks preload mixed column data.
+   * - 6
+     - A trim bench that reaches only row 15 passes by construction.
+     - major
+     - After the search the trim bench writes and reads both polarities in every row with the found code and
+       checks every other cell after each row's first write.
+     - Rows trimmed_write and default_write (``benches/trim.py``).
+   * - 7
+     - Search timing booked against the falling edge leaves 10.3 us for a compare and too little for the
+       latches and decoder.
+     - major
+     - The search is clocked on the rising edge with registered outputs, dout is registered and compared a
+       cycle later, and the multiplexer and latches are custom.
+     - Row trim_settle at slow, the project's row trim_settle_sf, and row function at every corner.
+   * - 8
+     - The kit's sf corner has the slowest hvt PMOS, so kit-cell paths are up to 2.2 times slower than at the
+       slow corner.
+     - major
+     - Every kit-cell path is budgeted at sf 0 C as well.
+     - Row function at sf, and the project's row trim_settle_sf.
+   * - 9
+     - Without a reset pin the search may come up running and own the pins forever.
+     - major
+     - While trim_start is high the pins own the array whatever the search's state, each rising edge clears
+       it, and unused states decode to idle.
+     - The Icarus bench and reset test of the search (``make trim-logic``), and every whole-macro bench, which
+       starts with trim_start high. Rows logic_bench and logic_reset wait for the logic configuration.
+   * - 10
+     - Hold rails settle in tens of milliseconds, so a short run from a non-DC start measures full rails.
+     - minor
+     - Hold benches start at the DC solution in hold and print the rail slope, and the standby figures are
+       refused while any rail moves 1 mV/ms or more.
+     - The standby bench (``rail_slope_mv_per_ms``) and hold_snm.
+   * - 11
+     - CI time unbudgeted, 23 to 100 minutes on 8 cores.
+     - major
+     - Each bench has a CPU budget, the trim search stops at its first pass, and benches save only measured
+       nodes.
+     - Bench times recorded in ``doc/bench_times.rst``.
+
+Cases raised later
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The din and we latches open at the falling clk edge while a slow write at sf is still open, so the next
+       word goes into the old row.
+     - major
+     - The latches stay closed from the rising edge until wl and wlb are both off and clk is low (len from the
+       timing block).
+     - The function bench writes opposite words to rows 0, 1 and 15 in successive cycles and moves the pins
+       1 us after each rising edge, at every corner.
+   * - 13
+     - A replica with a column's load and one charging cell can never outlast a cell whose thresholds are
+       35 mV high, and pd only shortens the pulse.
+     - major
+     - The replica carries more load per charging cell than a real column, so the shortest pd setting covers
+       a slow mismatch cell.
+     - Reads at pd = 0 on every mismatch sample of the trim bench (rows trimmed_write).
+   * - 14
+     - A write right after a long hold starts from rails drooped by up to 120 mV, which the write droop was
+       not sized for.
+     - major
+     - hold_en must be low for at least half a clock period before a rising edge that writes, so the wide pair
+       restores both rails first. The datasheet states this release time.
+     - The function bench starts at the DC solution in hold, releases hold_en half a period before the first
+       edge and writes and reads back at once, at every corner.

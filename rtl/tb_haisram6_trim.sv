@@ -1,0 +1,285 @@
+`timescale 1ns / 1ps
+
+// array stand-in: writes with a code below threshold leave the cell unchanged
+module haisram6_trim_array_model #(
+    parameter real ACCESS_NS = 5000.0
+) (
+    input  logic        clk,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    input  logic        we,
+    input  logic [2:0]  code,
+    input  int          threshold,
+    output logic [15:0] dout
+);
+    logic [15:0] rows [16];
+    int          effective;
+
+    initial foreach (rows[r]) rows[r] = 16'h0000;
+
+    always @(posedge clk) begin
+        effective = code > 3'd5 ? 5 : int'(code);
+        if (we) begin
+            if (effective >= threshold)
+                rows[addr] <= din;
+        end else begin
+            dout <= #(ACCESS_NS) rows[addr];
+        end
+    end
+endmodule
+
+module tb_haisram6_trim;
+    localparam real PERIOD_NS = 30517.578;
+
+    logic        clk = 1'b0;
+    logic        trim_start = 1'b1;
+    logic [15:0] dout;
+    logic        own;
+    logic [3:0]  addr;
+    logic [15:0] din;
+    logic        we;
+    logic [2:0]  code;
+    logic        trim_done;
+    logic [2:0]  trim_code;
+
+    // pins side of the input multiplexer
+    logic [3:0]  pin_addr = 4'd0;
+    logic [15:0] pin_din = 16'h0000;
+    logic        pin_we = 1'b0;
+    logic [2:0]  pin_code = 3'd2;
+    logic        select;
+    logic [3:0]  array_addr;
+    logic [15:0] array_din;
+    logic        array_we;
+    logic [2:0]  array_code;
+    int          threshold = 0;
+
+    int passed = 0;
+    int failed = 0;
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    haisram6_trim dut (.*);
+
+    assign select     = own && !trim_start;
+    assign array_addr = select ? addr : pin_addr;
+    assign array_din  = select ? din : pin_din;
+    assign array_we   = select ? we : pin_we;
+    assign array_code = select ? code : pin_code;
+
+    haisram6_trim_array_model array (
+        .clk(clk), .addr(array_addr), .din(array_din), .we(array_we), .code(array_code),
+        .threshold(threshold), .dout(dout)
+    );
+
+    // search writes go to the test row only
+    always @(posedge clk)
+        if (select && we && addr !== 4'd15) begin
+            failed++;
+            $display("FAIL write outside row 15 (addr %0d) at %0t", addr, $time);
+        end
+
+    task automatic check(input string name, input logic condition);
+        if (condition === 1'b1) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s at %0t ns", name, $time);
+        end
+    endtask
+
+    // inputs change on the falling edge, away from the active edge
+    task automatic edges(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic clear;
+        trim_start = 1'b1;
+        edges(2);
+        check("cleared own", own === 1'b0);
+        check("cleared trim_done", trim_done === 1'b0);
+        check("cleared trim_code", trim_code === 3'd2);
+    endtask
+
+    task automatic run_search(input int limit, output int cycles);
+        trim_start = 1'b0;
+        cycles = 0;
+        // the start edge itself is not counted
+        edges(1);
+        check("own during search", own === 1'b1);
+        while (trim_done !== 1'b1 && cycles < limit) begin
+            edges(1);
+            cycles++;
+        end
+    endtask
+
+    function automatic logic [2:0] expected_code(input int first_pass);
+        if (first_pass > 5)
+            return 3'd7;
+        return first_pass + 1 > 5 ? 3'd5 : 3'(first_pass + 1);
+    endfunction
+
+    int cycles;
+
+    initial begin
+        edges(1);
+
+        // one search for every threshold
+        for (int first_pass = 0; first_pass <= 6; first_pass++) begin
+            threshold = first_pass;
+            clear();
+            run_search(40, cycles);
+            check($sformatf("threshold %0d done", first_pass), trim_done === 1'b1);
+            check($sformatf("threshold %0d code %0d", first_pass, trim_code),
+                  trim_code === expected_code(first_pass));
+            check($sformatf("threshold %0d within 32 cycles (%0d)", first_pass, cycles), cycles <= 32);
+            check("pins own after search", own === 1'b0);
+            edges(40);
+            check("trim_done held", trim_done === 1'b1);
+            check("trim_code held", trim_code === expected_code(first_pass));
+            check("no second search", own === 1'b0);
+        end
+
+        // abort part way, then restart
+        threshold = 3;
+        clear();
+        trim_start = 1'b0;
+        edges(12);
+        check("own before abort", own === 1'b1);
+        trim_start = 1'b1;
+        edges(1);
+        check("abort own", own === 1'b0);
+        check("abort trim_done", trim_done === 1'b0);
+        check("abort trim_code", trim_code === 3'd2);
+        edges(3);
+        check("held while trim_start", own === 1'b0 && trim_done === 1'b0);
+        run_search(40, cycles);
+        check("restart code", trim_code === 3'd4 && trim_done === 1'b1);
+
+        // abort on the decision cycle of a passing code
+        threshold = 0;
+        clear();
+        trim_start = 1'b0;
+        edges(6);
+        trim_start = 1'b1;
+        edges(1);
+        check("late abort", own === 1'b0 && trim_done === 1'b0 && trim_code === 3'd2);
+
+        // new trim_start after a finished search
+        run_search(40, cycles);
+        check("search after abort", trim_code === 3'd1 && trim_done === 1'b1);
+        threshold = 4;
+        clear();
+        run_search(40, cycles);
+        check("second search code", trim_code === 3'd5 && trim_done === 1'b1 && own === 1'b0);
+
+        // trim_start held low across many edges with no clear
+        edges(10);
+        check("idle after done", own === 1'b0 && we === 1'b0);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+endmodule
+
+module tb_haisram6_trim_reset;
+    localparam real PERIOD_NS = 30517.578;
+
+    logic        clk = 1'b0;
+    logic        trim_start = 1'b1;
+    logic [15:0] dout = 16'h5555;
+    logic        own;
+    logic [3:0]  addr;
+    logic [15:0] din;
+    logic        we;
+    logic [2:0]  code;
+    logic        trim_done;
+    logic [2:0]  trim_code;
+
+    int passed = 0;
+    int failed = 0;
+
+    haisram6_trim dut (.*);
+
+    task automatic half;
+        #(PERIOD_NS / 2.0) clk = ~clk;
+    endtask
+
+    function automatic logic known;
+        return !$isunknown({own, addr, din, we, code, trim_done, trim_code});
+    endfunction
+
+    // the gate-level netlist has no registers by these names, so it starts from x alone
+    task automatic scramble(input int seed);
+`ifndef GATE_LEVEL
+        int s;
+        s = seed;
+        dut.armed          = $random(s);
+        dut.step           = $random(s);
+        dut.tested         = $random(s);
+        dut.pattern_fail   = $random(s);
+        dut.inverse_pass   = $random(s);
+        dut.pattern_ok     = $random(s);
+        dut.final_decision = $random(s);
+        dut.own            = $random(s);
+        dut.we             = $random(s);
+        dut.din            = $random(s);
+        dut.code           = $random(s);
+        dut.trim_done      = $random(s);
+        dut.trim_code      = $random(s);
+`endif
+    endtask
+
+    initial begin
+        for (int trial = 0; trial < 33; trial++) begin
+            // trial 0 keeps the power-up X of every register
+            if (trial > 0)
+                scramble(trial);
+            trim_start = 1'b1;
+            repeat (3) begin
+                half();
+                half();
+            end
+            if (known() && own === 1'b0 && trim_done === 1'b0 && trim_code === 3'd2)
+                passed++;
+            else begin
+                failed++;
+                $display("FAIL trial %0d not cleared: own %b trim_done %b trim_code %b din %h we %b code %b",
+                         trial, own, trim_done, trim_code, din, we, code);
+            end
+
+            // outputs stay known through a search
+            trim_start = 1'b0;
+            repeat (40) begin
+                half();
+                dout = $random;
+                half();
+                if (!known()) begin
+                    failed++;
+                    $display("FAIL trial %0d unknown output at %0t", trial, $time);
+                    break;
+                end
+            end
+            if (known())
+                passed++;
+
+            // a scrambled state left alone with trim_start low must give the array back
+            if (trial > 0) begin
+                scramble(trial + 1000);
+                repeat (45) begin
+                    half();
+                    half();
+                end
+                if (own === 1'b0)
+                    passed++;
+                else begin
+                    failed++;
+                    $display("FAIL trial %0d still owns the array", trial);
+                end
+            end
+        end
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+endmodule

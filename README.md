@@ -1,0 +1,71 @@
+# haisram6
+
+haisram6 is a 256-bit static RAM macro (16 words of 16 bits) for SKY130, built for an always-on sensor chip.
+It holds, reads and writes at 0.55 to 0.65 V between 0 and 70 C, clocked at 32.768 kHz. Its cells are
+single-ended 6T cells with a transmission-gate access onto one bitline, after "A Sub-200mV 6T SRAM in 0.13 um
+CMOS" (Zhai, Blaauw, Sylvester and Hanson, ISSCC 2007), section 18.6. Writes are made possible at this supply
+by letting each column's own virtual rails droop during the write pulse. The droop on virGND is set by a 3-bit
+footer-bias code, and an on-macro trim search finds the code that writes.
+
+```
+ clk addr din we ─► input mux and latches ─► decoder, wl/wlb drivers (kit cells) ─► 16 columns ─► bitlines
+ trim_start ─────► trim search (kit cells) ─┘                                       ▲   ▲          │
+ ft_code ───────────────────────────────────► footer bias (res_xhigh_po string) ───┘   │          ▼
+ pd hold_en ─────► timing: replica bitline, pulse, enables ─► rails, pre-discharge, write ┘  column I/O ─► dout
+```
+
+Every block is a hand-written SPICE subcircuit under `cells/`, and the trim search is SystemVerilog under
+`rtl/`, synthesised to sky130_fd_sc_hd cells and simulated on transistors. `doc/blocks.md` lists the ports of
+every block, and `doc/design_review.rst` the review findings with the runs that cover them.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the work on a machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the trim search, writes the benches and runs the function bench at the typical corner |
+| `make test` | runs the project's own tests, the Icarus bench of the search, then `signoff run` on every configuration in `signoff/` |
+
+The project needs `signoff`, the sign-off command of this machine, which judges every figure against the
+locked limits in `signoff/haisram6.limits.toml`. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in `signoff/pending`, which lists every row not yet met and every part
+of the specification not yet built, each with what was seen. It also needs ngspice, Yosys, Icarus Verilog,
+Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
+
+## Access cycle
+
+The input latches are transparent while clk is low and closed from each rising edge until the accessed row
+is off again. While clk is low every bitline is held at VSS. The rising edge releases the bitlines and
+lowers wlb of the addressed row through one falling kit NAND. A read lowers wlb alone, so a cell holding 1
+charges its bitline through its pull-up and the TG PMOS, while a cell holding 0 leaves it low. A write also
+raises wl, turns each column's wide header and footer off so that only the narrow pair feeds the rails, and
+drives every bitline to din. The pulse ends when a replica bitline crosses its sense threshold, and the
+falling clk edge ends any pulse still open.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | rising edge starts an access, 32.768 kHz |
+| addr[3:0], din[15:0], we | in | latched while clk is low |
+| dout[15:0] | out | read data, held until the next read |
+| hold_en | in | weakens the wide rail pair while no access is under way |
+| ft_code[2:0] | in | footer-bias code for writes, 6 and 7 act as 5 |
+| pd[1:0] | in | pulse length, 0 is the shortest |
+| trim_start | in | while high the pins own the array and each rising edge clears the search |
+| trim_done | out | high once a search has ended |
+| trim_code[2:0] | out | 2 while cleared, then the result, 7 when no code wrote |
+
+hold_en must be low for at least half a clock period (15.26 us) before a rising edge that writes, so that
+the wide pair restores both rails before the write droop starts.
+
+## Trim procedure
+
+Hold trim_start high for at least one rising edge of clk, then take it low. The first rising edge with
+trim_start low starts the search, which writes and reads back a checkerboard and its inverse in row 15 for
+each code from 0 upwards. It keeps the first code that passes plus one step, capped at 5, raises trim_done
+and shows the result on trim_code, or shows 7 when no code passed. The search takes at most 32 cycles. The
+system then copies trim_code to ft_code.
