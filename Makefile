@@ -12,7 +12,7 @@ include mk/trim.mk
 
 netlists: build/haisram6_trim.spice
 
-benches: $(GENERATED)
+benches: $(GENERATED) trim-deck
 
 $(GENERATED) &: benches/gen_benches.py
 	$(PYTHON) benches/gen_benches.py

@@ -77,11 +77,11 @@ def cell_node(row, bit, name="q"):
 
 
 def preload(data):
-    """Initial guesses for the stored words, so the operating point lands on this data."""
+    """Stored words, held while the operating point is found and released at the start."""
     text = []
     for row, bits in data.items():
         for bit, value in enumerate(bits):
-            text.append(f".nodeset v({cell_node(row, bit)})={{{value}*vdd}} v({cell_node(row, bit, 'qb')})={{{1 - value}*vdd}}")
+            text.append(f".ic v({cell_node(row, bit)})={{{value}*vdd}} v({cell_node(row, bit, 'qb')})={{{1 - value}*vdd}}")
     return text
 
 
@@ -122,8 +122,11 @@ class Sequencer:
         self.cycle = 0
         pins = deck.stimulus
         pins.set("trim_start", 0.0, trim_start)
-        for pin in ("we", "hold_en", "pd0", "pd1"):
+        for pin in ("we", "hold_en"):
             pins.set(pin, 0.0, 0)
+        # the longest pulse, which covers the slow write of a 1
+        for pin in ("pd0", "pd1"):
+            pins.set(pin, 0.0, 1)
         self.address(0.0, 0)
         self.data(0.0, [0] * BITS)
 
@@ -321,7 +324,7 @@ def hold_ratio_deck():
             for bit in range(BITS):
                 value = 1 if bit < 8 else 0
                 node = f"x{copy}arr.xcol{bit}.xcell{row}"
-                lines.append(f".nodeset v({node}.q)={{{value}*vdd}} v({node}.qb)={{{1 - value}*vdd}}")
+                lines.append(f".ic v({node}.q)={{{value}*vdd}} v({node}.qb)={{{1 - value}*vdd}}")
         deck.measures.append(f".meas tran i{copy} avg i(v{copy}dd) from={stop - span:.9g} to={stop:.9g}")
         body += lines + [""]
     deck.measures.append(".meas tran ratio param='ia/ih'")

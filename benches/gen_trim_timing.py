@@ -119,6 +119,7 @@ def generate(netlist):
     for name in ["trim_done", "trim_code0", "trim_code1", "trim_code2"]:
         lines.append(f"xload_{name} {name} vss vss vdd vdd load_{name} sky130_fd_sc_hd__inv_1")
     lines += ["", "xselect own trim_start sel selb vdd vss haisram6_inselect", ""]
+    lines.append("* latch outputs with estimated next-stage loads")
     for name in LATCHED:
         load = LATCH_LOAD_FF[re.sub(r"\d+$", "", name)]
         lines.append(f"xl_{name} pins {name} sel selb len lenb q_{name} qb_{name} vdd vss haisram6_inlatch")
@@ -129,7 +130,10 @@ def generate(netlist):
     watched += [f"q_{name}" for name in LATCHED]
     lines += [
         "",
-        # ngspice interpolation onto a print grid rings at the clock edges, so raw steps are written
+        # ngspice interpolation onto a print grid rings at the clock edges, so raw steps are written.
+        # trtol 1 forces short steps through each clock edge. With the default, a 20 ns step at the
+        # fast corner let a shift register pass two stages in one edge.
+        ".options trtol=1",
         f".tran 200n {stop:.6g}u 0 200n",
         ".save " + " ".join(f"v({net})" for net in watched),
         "",

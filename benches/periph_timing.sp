@@ -126,11 +126,10 @@ cwhld hld vss 20f
 cwhldb hldb vss 20f
 
 .tran 50n 167.8468u
-.save v(xtim.rs) v(xtim.pulx) v(xtim.rwlb) v(xtim.rwl) v(xtim.rwlup) v(vdd) v(clk) v(pul) v(bl) v(xtim.rbl) v(wl15) v(wlb15) v(wlb0) v(len) v(wq) v(pdis) v(wde) v(wrp) v(rde)
+.save v(vdd) v(clk) v(pul) v(bl) v(xtim.rbl) v(wl15) v(wlb15) v(wlb0) v(len) v(wq) v(pdis) v(wde)
 .control
 set num_threads=1
 run
-wrdata pt_dbg.txt v(clk) v(pul) v(xtim.rbl) v(xtim.rs) v(xtim.pulx) v(xtim.rwlb) v(xtim.rwl) v(xtim.rwlup) v(bl)
 let vh = 0.5*v(vdd)[0]
 let v9 = 0.9*v(vdd)[0]
 let v1 = 0.1*v(vdd)[0]

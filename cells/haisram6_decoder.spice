@@ -1,6 +1,6 @@
 .subckt haisram6_decoder a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd vss
 * row select, active low
-* nand4_2 so that a deselected row rises into the inv_4 within the low phase at the slow corner
+* nand4_2: a deselected row rises into the inv_4 through one hvt pfet, the slow edge of this stage
 xsel0 ab0 ab1 ab2 ab3 vss vss vdd vdd rowb0 sky130_fd_sc_hd__nand4_2
 xsel1 a0 ab1 ab2 ab3 vss vss vdd vdd rowb1 sky130_fd_sc_hd__nand4_2
 xsel2 ab0 a1 ab2 ab3 vss vss vdd vdd rowb2 sky130_fd_sc_hd__nand4_2

@@ -5,7 +5,7 @@ xnwqb wqb wq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xpwqb wqb wq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * replica cell count from pd
-* pd 0 to 3 enables 4, 3, 2 and 1 cells; a disabled cell reads as a 0
+* pd 0 to 3 enables 4, 3, 2 and 1 cells
 * static pins, so minimum gates; series devices doubled
 xnpa1 pdn pd0 pda vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnpa2 pda pd1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -22,20 +22,21 @@ xpdis3 dis3 pdo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * replica cells that hold 1
 * pull-up and tg pmos copy the cell's sizes and must follow them; the tg nfet stays off as on a read
+* a disabled cell has its pull-up off and floats, because a cell holding 0 on rwlb would pull rbl down at fs
 xrpu0 rq0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrpd0 rq0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrtp0 rbl rwlb rq0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrtn0 rbl vss rq0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrpu1 rq1 dis1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrpd1 rq1 dis1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrpd1 rq1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrtp1 rbl rwlb rq1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrtn1 rbl vss rq1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrpu2 rq2 pd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrpd2 rq2 pd1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrpd2 rq2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrtp2 rbl rwlb rq2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrtn2 rbl vss rq2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrpu3 rq3 dis3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrpd3 rq3 dis3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xrpd3 rq3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xrtp3 rbl rwlb rq3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xrtn3 rbl vss rq3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 

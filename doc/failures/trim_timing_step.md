@@ -6,4 +6,4 @@ The first deck used `.tran 20n` with no step limit. ngspice then limits its inte
 
 ## Fix
 
-The deck runs `.tran 200n` with a 200 ns step limit and writes the simulator's own time points, which settle.py reads as they are. The edges still get short steps from the truncation error control. A run takes about 8 minutes of CPU at the typical corner and 4 minutes at the slow corner on a shared machine, above the 5 minute budget at typical.
+The deck runs `.tran 200n` with a 200 ns step limit and writes the simulator's own time points, which settle.py reads as they are. The edges get short steps from the truncation error control (see the note on the false race at the fast corner for trtol). A run takes about 8.5 minutes of CPU at the typical corner and 7 minutes at the fast corner on a shared machine, above the 5 minute budget.
