@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \
              benches/retention.sp benches/hold_ratio.sp
 
-.PHONY: all netlists benches function test unit signoff clean
+.PHONY: all netlists benches function trim-rows test unit signoff clean
 
 all: function
 
@@ -19,6 +19,10 @@ $(GENERATED) &: benches/gen_benches.py
 
 function: netlists benches
 	$(SIGNOFF) sim signoff/haisram6.toml function --corner tt
+
+# every row of the column slice, which the sign-off run limits to rows 0 and 15 for time
+trim-rows: netlists benches
+	TRIM_ROWS="$(shell seq 0 15)" $(SIGNOFF) sim signoff/haisram6.toml trim --corner tt --samples 0
 
 test: netlists benches unit trim-logic signoff
 

@@ -124,9 +124,9 @@ class Sequencer:
         pins.set("trim_start", 0.0, trim_start)
         for pin in ("we", "hold_en"):
             pins.set(pin, 0.0, 0)
-        # the longest pulse, which covers the slow write of a 1
-        for pin in ("pd0", "pd1"):
-            pins.set(pin, 0.0, 1)
+        # pd = 1: pd = 0 ends before a slow write of 1 completes, and longer pulses let the rails drift
+        pins.set("pd0", 0.0, 1)
+        pins.set("pd1", 0.0, 0)
         self.address(0.0, 0)
         self.data(0.0, [0] * BITS)
 

@@ -81,8 +81,8 @@ class Slice:
         self.saves = {"dout", "ftb"}
         for pin in ("hold_en", "we", "din0"):
             self.stimulus.set(pin, 0.0, 0)
-        for pin in ("pd0", "pd1"):
-            self.stimulus.set(pin, 0.0, 1)
+        self.stimulus.set("pd0", 0.0, 1)
+        self.stimulus.set("pd1", 0.0, 0)
 
     def access(self, row, code, write=None, expect=None):
         time = 0.0 if self.cycle == 0 else edge_time(self.cycle - 1) + SETUP

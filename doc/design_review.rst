@@ -123,7 +123,66 @@ Cases raised later
      - A write right after a long hold starts from rails drooped by up to 120 mV, which the write droop was
        not sized for.
      - major
-     - hold_en must be low for at least half a clock period before a rising edge that writes, so the wide pair
-       restores both rails first. The datasheet states this release time.
-     - The function bench starts at the DC solution in hold, releases hold_en half a period before the first
-       edge and writes and reads back at once, at every corner.
+     - hold_en may be high only while clk is stopped, and must fall at least 15 us before the next rising
+       edge, so the wide pair restores both rails first (see also row 15).
+     - The function bench starts at the DC solution in hold, releases hold_en 15.5 us before the first edge
+       and writes and reads back at once, at every corner.
+
+Review of the changes
+---------------------
+
+The changes made while the blocks were first built were reviewed against the specification and the plan by
+hand calculation. Where a block simulation already answers a case, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 15
+     - A read with hold_en high starts on rails drooped by up to 120 mV, which weakens the pull-up that
+       must hold a 1 against the discharged bitline and slows the read at the slow corner. The search's own
+       writes would also start on drooped rails.
+     - critical
+     - The release rule covers every access: hold_en may be high only while clk is stopped, and must fall at
+       least 15 us before the next rising edge, which also suits a system that moves it at the falling edge.
+     - The function bench releases hold_en 15.5 us before its first edge. No bench accesses the array with
+       hold_en high, as the rule forbids it.
+   * - 16
+     - At sf the row stays open past the falling clk edge until about 27 us, and the address latches opened
+       only then leave the decoder's rising stage too little time, so the next access reaches the old row.
+     - critical
+     - Open. The address latches can stay transparent while clk is low, because the NAND with clk low keeps
+       every wlb high, and only din, we and ft_code need to wait for the row to close. The decoder misses
+       the low phase at slow and sf anyway (``doc/failures/decoder_rising_stages.md``).
+     - Row function at sf, listed in signoff/pending.
+   * - 17
+     - At pd = 0 the write pulse (2.2 us at tt) ends before a write of 1 completes (2.8 us), so a pin
+       setting fails at the typical corner while the benches, run at pd = 3, never show it.
+     - major
+     - Open. Writes need a pulse that tracks a cell being written, not a read replica. Until then pd = 3 is
+       the only setting for writes, and the trim must be repeated after pd changes.
+     - Listed in signoff/pending.
+   * - 18
+     - Code switches that short string nodes to VSS carry the string current, so at the slow corner each
+       shorted node was estimated to rise to 0.35 to 0.5 V.
+     - critical (estimate)
+     - Not seen in simulation: the string carries far less than the estimate, and code 0 gives 40 mV at
+       the slow corner and 7 mV at tt.
+     - ``benches/ftbias.sp`` at every corner, levels in ``doc/failures/ftbias_settling.md``.
+   * - 19
+     - A scrambled running state after a trim keeps the array for up to 45 edges and overwrites row 15,
+       and idle with trim_start low then starts a search that nobody asked for.
+     - major
+     - Open. Unused states should stop with the pins owning the array, and a search should start only on a
+       registered falling edge of trim_start.
+     - The reset test of the search checks the 45-edge bound only. Listed in signoff/pending.
+   * - 20
+     - Tie cells on the search's address and its two extra writes of row 15 after a pass.
+     - sound
+     - None.
+     - The Icarus bench of the search.

@@ -52,15 +52,17 @@ falling clk edge ends any pulse still open.
 | clk | in | rising edge starts an access, 32.768 kHz |
 | addr[3:0], din[15:0], we | in | latched while clk is low |
 | dout[15:0] | out | read data, held until the next read |
-| hold_en | in | weakens the wide rail pair while no access is under way |
+| hold_en | in | weakens the wide rail pair while clk is stopped |
 | ft_code[2:0] | in | footer-bias code for writes, 6 and 7 act as 5 |
 | pd[1:0] | in | pulse length, 0 is the shortest |
 | trim_start | in | while high the pins own the array and each rising edge clears the search |
 | trim_done | out | high once a search has ended |
 | trim_code[2:0] | out | 2 while cleared, then the result, 7 when no code wrote |
 
-hold_en must be low for at least half a clock period (15.26 us) before a rising edge that writes, so that
-the wide pair restores both rails before the write droop starts.
+hold_en may be high only while clk is stopped low, and must fall at least 15 us before the next rising edge,
+so that the wide pair restores both rails before any access. pd[1:0] must be 3 for writes, because at pd = 0
+the write pulse at the typical corner ends before a write of 1 completes. The trim search must be repeated
+after pd changes.
 
 ## Trim procedure
 
