@@ -1,4 +1,6 @@
 SIGNOFF ?= signoff
+# a whole-macro ngspice run holds about 4 GB of kit models, so five runs at once fit in 24 GB
+SIGNOFF_JOBS ?= 5
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \
@@ -30,7 +32,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists benches
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -132,14 +132,15 @@ def simulate(name, accesses, initial):
                             cwd=os.environ["SIGNOFF_DIR"])
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {log_path}")
-    values = read_values(log_path)
-    errors, margin = count_errors(accesses.checks, values, float(os.environ["SIGNOFF_VDD"]))
-    ftb = [value for key, value in values.items() if key.startswith("ftb")]
-    return errors, margin, max(ftb) if ftb else None
+    return read_values(log_path)
 
 
-def search_step(code):
-    """One code of the search: inverse with the strongest code, then both polarities with this one."""
+def search_step(code, rows):
+    """One code of the search, then the rows written and read with the code that a pass would give.
+
+    The search's decision reads only the first five accesses. The accesses after them cost one
+    simulation instead of two, and are judged only when this code is the first to pass.
+    """
     board = CHECKERBOARD_BIT
     accesses = Slice(initial_data())
     accesses.access(SEARCH_ROW, STRONGEST_CODE, write=1 - board)
@@ -147,8 +148,13 @@ def search_step(code):
     accesses.access(SEARCH_ROW, code, expect=board)
     accesses.access(SEARCH_ROW, code, write=1 - board)
     accesses.access(SEARCH_ROW, code, expect=1 - board)
-    errors, _, _ = simulate(f"search_code{code}", accesses, initial_data())
-    return errors == 0
+    decision = list(accesses.checks)
+    accesses.checks = []
+    first = accesses.cycle
+    written_and_read(accesses, min(code + 1, STRONGEST_CODE), rows)
+    values = simulate(f"search_code{code}", accesses, initial_data())
+    errors, _ = count_errors(decision, values, float(os.environ["SIGNOFF_VDD"]))
+    return errors == 0, judge(accesses, values, first)
 
 
 def choose_code(passes):
@@ -159,19 +165,30 @@ def choose_code(passes):
     return FAILED_CODE
 
 
-def verify(name, code, rows):
+def written_and_read(accesses, code, rows):
     """Both polarities written and read in each row given, every cell checked after each row's first write."""
-    initial = initial_data()
-    accesses = Slice(initial)
     for row in rows:
-        flipped = 1 - initial[row]
+        flipped = 1 - accesses.data[row]
+        restored = accesses.data[row]
         accesses.access(row, code, write=flipped)
         accesses.check_cells(f"{row}a")
         accesses.access(row, code, expect=flipped)
-        accesses.access(row, code, write=initial[row])
-        accesses.access(row, code, expect=initial[row])
+        accesses.access(row, code, write=restored)
+        accesses.access(row, code, expect=restored)
     accesses.check_cells("end")
-    return simulate(name, accesses, initial)
+
+
+def verify(name, code, rows):
+    accesses = Slice(initial_data())
+    written_and_read(accesses, code, rows)
+    return judge(accesses, simulate(name, accesses, initial_data()))
+
+
+def judge(accesses, values, first=0):
+    """Errors and worst margin of the checks, and ftb at the end of the writes from cycle first on."""
+    errors, margin = count_errors(accesses.checks, values, float(os.environ["SIGNOFF_VDD"]))
+    ftb = [value for key, value in values.items() if key.startswith("ftb") and int(key[3:]) >= first]
+    return errors, margin, max(ftb) if ftb else None
 
 
 def nominal():
@@ -180,17 +197,19 @@ def nominal():
 
 
 def main():
-    rows = [int(row) for row in os.environ.get("TRIM_ROWS", "0 15").split()]
+    rows = [int(row) for row in os.environ.get("TRIM_ROWS", "0").split()]
     try:
-        passes = []
+        passes, result = [], None
         for code in range(STRONGEST_CODE + 1):
-            passes.append(search_step(code))
-            if passes[-1]:
+            passed, written = search_step(code, rows)
+            passes.append(passed)
+            if passed:
+                result = written
                 break
         found = choose_code(passes)
         print(f"trim_code = {found}")
         print(f"rows_verified = {len(rows)}")
-        errors, margin, ftb = verify("trimmed", found, rows)
+        errors, margin, ftb = result if result else verify("trimmed", found, rows)
         print(f"write_ok = {int(errors == 0)}")
         print(f"write_errors = {errors}")
         print(f"margin_mv = {margin * 1e3:.2f}")

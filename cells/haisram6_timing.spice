@@ -73,9 +73,9 @@ xprs rs rsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 
 * replica wordline
 * the decoder's own driver cells and a row of cells as load
-xrwlb clk pul vdd vss vss vdd vdd rwlb sky130_fd_sc_hd__nand3_4
-xrwlx clk pul vdd wq vss vss vdd vdd rwlx sky130_fd_sc_hd__nand4_4
-xrwl rwlx vss vss vdd vdd rwl sky130_fd_sc_hd__inv_16
+xrwlb clk pul vdd vss vss vdd vdd rwlb sky130_fd_sc_hd__nand3_2
+xrwlx clk pul vdd wq vss vss vdd vdd rwlx sky130_fd_sc_hd__nand4_2
+xrwl rwlx vss vss vdd vdd rwl sky130_fd_sc_hd__inv_4
 xrrow0 vss rwl rwlb vdd vss vdd vss haisram6_bitcell
 xrrow1 vss rwl rwlb vdd vss vdd vss haisram6_bitcell
 xrrow2 vss rwl rwlb vdd vss vdd vss haisram6_bitcell
@@ -126,7 +126,7 @@ xpp5 pcc rwlup vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xndone done pulx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpdone done pulx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * pul driver
-* 4 um and 8 um: pul carries 17 nand3_4 and 17 nand4_4 inputs, about 0.3 pf
+* 4 um and 8 um: pul carries 17 nand3_2 and 17 nand4_2 inputs
 xnpul pul done vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xppul pul done vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
