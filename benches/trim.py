@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Trim bench on a column slice: the search code by code, then every row written and read with its result."""
 
+import fcntl
 import os
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -17,6 +19,8 @@ DEFAULT_CODE = 2
 FAILED_CODE = 7
 # the slice is data bit 0, where the search's checkerboard (16'hAAAA) holds 0
 CHECKERBOARD_BIT = 0
+# sign-off does not count command benches against its jobs, so slice runs share out these slots themselves
+SLOTS = int(os.environ.get("TRIM_SLOTS", "5"))
 # gate and wire load of the 15 columns that the slice leaves out
 OTHER_COLUMNS_WORDLINE = "15f"
 OTHER_COLUMNS_FOOTER = "20f"
@@ -123,6 +127,21 @@ class Slice:
         return "\n".join(lines)
 
 
+def take_slot():
+    """Hold one of the slice slots of this project until the process ends."""
+    folder = os.path.join(ROOT, "build", "slice_slots")
+    os.makedirs(folder, exist_ok=True)
+    while True:
+        for slot in range(SLOTS):
+            handle = open(os.path.join(folder, f"slot{slot}"), "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except OSError:
+                handle.close()
+        time.sleep(1)
+
+
 def simulate(name, accesses, initial):
     deck_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
     log_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log")
@@ -198,6 +217,7 @@ def nominal():
 
 def main():
     rows = [int(row) for row in os.environ.get("TRIM_ROWS", "0").split()]
+    slot = take_slot()  # noqa: F841, released when the process ends
     try:
         passes, result = [], None
         for code in range(STRONGEST_CODE + 1):

@@ -56,9 +56,11 @@ Review of the plan
    * - 6
      - A trim bench that reaches only row 15 passes by construction.
      - major
-     - After the search the trim bench writes and reads both polarities in every row with the found code and
-       checks every other cell after each row's first write.
-     - Rows trimmed_write and default_write (``benches/trim.py``).
+     - After the search the trim bench writes and reads both polarities with the found code in rows other
+       than row 15 and checks every cell of the column after each row's first write.
+     - Rows trimmed_write and default_write (``benches/trim.py``), which write and read row 0 besides the
+       search's row 15, for CPU time. ``TRIM_ROWS`` selects more rows, but no run has covered all 16 yet, and
+       that stands in signoff/pending.
    * - 7
      - Search timing booked against the falling edge leaves 10.3 us for a compare and too little for the
        latches and decoder.
@@ -88,9 +90,10 @@ Review of the plan
    * - 11
      - CI time unbudgeted, 23 to 100 minutes on 8 cores.
      - major
-     - Each bench has a CPU budget, the trim search stops at its first pass, and benches save only measured
-       nodes.
-     - Bench times recorded in ``doc/bench_times.rst``.
+     - Each bench has a time limit, the trim search stops at its first pass, benches save only measured
+       nodes, and the sign-off run uses five jobs, which is what memory allows
+       (``doc/failures/simulation_cost.md``).
+     - Bench times recorded in ``doc/bench_times.rst``. The run is far over the 30-minute aim.
 
 Cases raised later
 ------------------
@@ -118,7 +121,8 @@ Cases raised later
      - major
      - The replica carries more load per charging cell than a real column, so the shortest pd setting covers
        a slow mismatch cell.
-     - Reads at pd = 0 on every mismatch sample of the trim bench (rows trimmed_write).
+     - Reads at pd = 1 on every mismatch sample of the trim bench (rows trimmed_write). Reads at pd = 0
+       under mismatch are not run yet, which stands in signoff/pending.
    * - 14
      - A write right after a long hold starts from rails drooped by up to 120 mV, which the write droop was
        not sized for.
@@ -162,10 +166,11 @@ hand calculation. Where a block simulation already answers a case, the row says 
      - Row function at sf, listed in signoff/pending.
    * - 17
      - At pd = 0 the write pulse (2.2 us at tt) ends before a write of 1 completes (2.8 us), so a pin
-       setting fails at the typical corner while the benches, run at pd = 3, never show it.
+       setting fails at the typical corner while benches run at a longer setting never show it.
      - major
-     - Open. Writes need a pulse that tracks a cell being written, not a read replica. Until then pd = 3 is
-       the only setting for writes, and the trim must be repeated after pd changes.
+     - Open. Writes need a pulse that tracks a cell being written, not a read replica. The benches run at
+       pd = 1, because at pd = 3 the rails drift until other cells flip, and the trim must be repeated after
+       pd changes (``doc/failures/write_disturb_tt.md``).
      - Listed in signoff/pending.
    * - 18
      - Code switches that short string nodes to VSS carry the string current, so at the slow corner each

@@ -60,9 +60,9 @@ falling clk edge ends any pulse still open.
 | trim_code[2:0] | out | 2 while cleared, then the result, 7 when no code wrote |
 
 hold_en may be high only while clk is stopped low, and must fall at least 15 us before the next rising edge,
-so that the wide pair restores both rails before any access. pd[1:0] must be 3 for writes, because at pd = 0
-the write pulse at the typical corner ends before a write of 1 completes. The trim search must be repeated
-after pd changes.
+so that the wide pair restores both rails before any access. The benches run with pd = 1. At pd = 0 the write pulse at the
+typical corner ends before a write of 1 completes, and at pd = 3 the rails drift until other cells flip
+(`doc/failures/write_disturb_tt.md`). The trim search must be repeated after pd changes.
 
 ## Trim procedure
 
