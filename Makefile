@@ -1,7 +1,6 @@
 SIGNOFF ?= signoff
-# a whole-macro ngspice run holds about 3.6 GB of kit models and a slice run of the trim bench 1.8 GB;
-# three of the first and five of the second fit in 24 GB
-SIGNOFF_JOBS ?= 3
+# a whole-macro ngspice run holds about 3.7 GB of kit models, so five runs at once fit in 24 GB
+SIGNOFF_JOBS ?= 5
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \
