@@ -134,12 +134,12 @@ def generate(netlist):
         # trtol 1 forces short steps through each clock edge. With the default, a 20 ns step at the
         # fast corner let a shift register pass two stages in one edge.
         ".options trtol=1",
-        f".tran 200n {stop:.6g}u 0 200n",
         ".save " + " ".join(f"v({net})" for net in watched),
         "",
+        "* the analysis runs from here, since ngspice -b runs a .tran card a second time after .endc",
         ".control",
         "set num_threads=1",
-        "run",
+        f"tran 200n {stop:.6g}u 0 200n",
         "",
         f"* result of the search at the end, {min(FIRST_PASS + 1, 5)} expected",
         "let half = vecmax(v(clk)) / 2",

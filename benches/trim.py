@@ -123,7 +123,7 @@ class Slice:
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
         lines += self.measures
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
-                  f".tran 100n {stop:.9g} 0 1u", ".control", "set num_threads=1", "run", ".endc", ".end", ""]
+                  ".control", "set num_threads=1", f"tran 100n {stop:.9g} 0 1u", ".endc", ".end", ""]
         return "\n".join(lines)
 
 

@@ -15,3 +15,8 @@ the same accesses from a fresh operating point passed.
 
 Not fixed. The footer needs a clamp that bounds virGND whatever ftb is, or a write pulse that ends once the
 cell has flipped, so that the droop is limited in both depth and length.
+
+The whole macro shows the same fault. In the sign-off run of the function bench at tt (schematic) the
+search ended with trim_code 1, but every write of 1 failed, both after the hold release (code 2) and after
+the search (code 1), and every cell that held 1 had lost it by the end, which gave 104 errors. Writes of 0
+and the cells holding 0 were correct.
