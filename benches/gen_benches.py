@@ -93,6 +93,7 @@ class Deck:
         self.measures = []
         self.checks = []
         self.saves = set()
+        self.control = []
 
     def probe(self, name, node, time, kind="bit", expect=""):
         self.measures.append(f".meas tran {name} find v({node}) at={time:.9g}")
@@ -105,7 +106,8 @@ class Deck:
         lines += body + ["", "* pins"] + self.stimulus.lines() + ["", "* measurements"] + self.measures
         # the analysis runs inside .control, since ngspice -b runs a .tran card a second time after .endc
         lines += ["", f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))} i(vdd)",
-                  ".control", "set num_threads=1", f"tran {step} {stop:.9g} 0 {largest}", ".endc", ".end", ""]
+                  ".control", "set num_threads=1", f"tran {step} {stop:.9g} 0 {largest}"] + self.control
+        lines += [".endc", ".end", ""]
         with open(os.path.join(HERE, f"{stem}.sp"), "w") as deck:
             deck.write("\n".join(lines))
         if self.checks:
@@ -206,7 +208,8 @@ def function_deck():
 
     body = macro_lines(ft_from_trim=True) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload(data)
-    deck.write("function", body, stop)
+    # a step of 1 us can jump across the end of a write pulse and swap every cell of a column
+    deck.write("function", body, stop, largest="0.2u")
     return sequence.cycle
 
 
@@ -256,8 +259,8 @@ def average_current_deck():
         sequence.access(row, write=word_now)
         sequence.access(row)
     stop = edge_time(sequence.cycle)
-    deck.measures.append(f".meas tran idd avg i(vdd) from={edge_time(start_cycle):.9g} to={stop:.9g}")
-    deck.measures.append(".meas tran idd_ua param='-idd*1e6'")
+    deck.control += [f"meas tran idd avg i(vdd) from={edge_time(start_cycle):.9g} to={stop:.9g}",
+                     "let idd_ua = -idd * 1e6", 'echo "idd_ua = $&idd_ua"']
     body = macro_lines(ft_from_trim=False) + ["", "* clock"] + sequence.clock()
     deck.write("average_current", body, stop)
 
@@ -278,8 +281,8 @@ def standby_deck(stem, hold):
             node = f"xtop.xarr.xcol{column}.{rail}"
             deck.probe(f"{rail}{column}_a", node, stop - span, kind=None)
             deck.probe(f"{rail}{column}_b", node, stop, kind=None)
-    deck.measures.append(f".meas tran idd avg i(vdd) from={stop - span:.9g} to={stop:.9g}")
-    deck.measures.append(".meas tran idd_ua param='-idd*1e6'")
+    deck.control += [f"meas tran idd avg i(vdd) from={stop - span:.9g} to={stop:.9g}",
+                     "let idd_ua = -idd * 1e6", 'echo "idd_ua = $&idd_ua"']
     body = macro_lines(ft_from_trim=False) + ["", "* clock held low", "vs_clk s_clk 0 0", "rs_clk s_clk clk 1k"]
     body += ["", "* stored data"] + preload(data)
     deck.write(stem, body, stop, step="20u", largest="20u")
@@ -327,9 +330,9 @@ def hold_ratio_deck():
                 value = 1 if bit < 8 else 0
                 node = f"x{copy}arr.xcol{bit}.xcell{row}"
                 lines.append(f".ic v({node}.q)={{{value}*vdd}} v({node}.qb)={{{1 - value}*vdd}}")
-        deck.measures.append(f".meas tran i{copy} avg i(v{copy}dd) from={stop - span:.9g} to={stop:.9g}")
+        deck.control.append(f"meas tran i{copy} avg i(v{copy}dd) from={stop - span:.9g} to={stop:.9g}")
         body += lines + [""]
-    deck.measures.append(".meas tran ratio param='ia/ih'")
+    deck.control += ["let ratio = ia / ih", 'echo "ratio = $&ratio"']
     deck.saves.update({"avdd", "hvdd"})
     deck.write("hold_ratio", body, stop, step="20u", largest="20u")
     with open(os.path.join(HERE, "hold_ratio.sp")) as handle:

@@ -121,9 +121,10 @@ class Slice:
         lines += slice_lines() + self.stimulus.lines()
         for row, value in initial.items():
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
+        # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
         lines += self.measures
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
-                  ".control", "set num_threads=1", f"tran 100n {stop:.9g} 0 1u", ".endc", ".end", ""]
+                  ".control", "set num_threads=1", f"tran 100n {stop:.9g} 0 0.2u", ".endc", ".end", ""]
         return "\n".join(lines)
 
 

@@ -13,9 +13,10 @@ The following were changed, and each figure was taken on this machine with the s
 |---|---|
 | `set skywaterpdk` in the sign-off start-up lines | 800 inverters read in 12 s instead of 66 s |
 | `option klu` | a 2-cycle slice run in 58 s instead of 107 s |
-| maximum time step 1 us instead of 50 ns | 148 instead of 836 time points in the first 40 us of the slice |
+| maximum time step 1 us instead of 50 ns | 148 instead of 836 time points in the first 40 us of the slice; the function and trim benches went back to 200 ns, because a 1 us step jumped across the end of a write pulse (`write_disturb_tt.md`) |
 | wordline drivers of sizes _1 to _4 instead of _2 to _16 | 1,024 fewer devices in the decoder |
 | `signoff run -j 5` | five whole-macro runs fit in 24 GB |
+| analysis started inside `.control` instead of a `.tran` card | ngspice -b ran a deck's `.tran` card a second time after `.endc`, so every bench had simulated twice |
 | trim search step and the rows after it in one run | one operating point less for each sample |
 
 The function bench allows the search 12 cycles, enough for a pass at code 0 or 1, and the sign-off trim bench
