@@ -155,14 +155,20 @@ def simulate(name, accesses, initial):
     return read_values(log_path)
 
 
-def search_step(code, rows):
+def search_step(code, rows, default_first=False):
     """One code of the search, then the rows written and read with the code that a pass would give.
 
-    The search's decision reads only the first five accesses. The accesses after them cost one
-    simulation instead of two, and are judged only when this code is the first to pass.
+    The search's decision reads only its five accesses. The accesses after them cost one simulation
+    instead of two, and are judged only when this code is the first to pass. With default_first the
+    rows are written and read with the default code before the search starts, as an untrimmed part does.
     """
     board = CHECKERBOARD_BIT
     accesses = Slice(initial_data())
+    default = None
+    if default_first:
+        written_and_read(accesses, DEFAULT_CODE, rows, tag="d")
+        default = list(accesses.checks)
+        accesses.checks = []
     accesses.access(SEARCH_ROW, STRONGEST_CODE, write=1 - board)
     accesses.access(SEARCH_ROW, code, write=board)
     accesses.access(SEARCH_ROW, code, expect=board)
@@ -174,7 +180,9 @@ def search_step(code, rows):
     written_and_read(accesses, min(code + 1, STRONGEST_CODE), rows)
     values = simulate(f"search_code{code}", accesses, initial_data())
     errors, _ = count_errors(decision, values, float(os.environ["SIGNOFF_VDD"]))
-    return errors == 0, judge(accesses, values, first)
+    if default is not None:
+        default = count_errors(default, values, float(os.environ["SIGNOFF_VDD"]))
+    return errors == 0, judge(accesses, values, first), default
 
 
 def choose_code(passes):
@@ -185,17 +193,17 @@ def choose_code(passes):
     return FAILED_CODE
 
 
-def written_and_read(accesses, code, rows):
+def written_and_read(accesses, code, rows, tag=""):
     """Both polarities written and read in each row given, every cell checked after each row's first write."""
     for row in rows:
         flipped = 1 - accesses.data[row]
         restored = accesses.data[row]
         accesses.access(row, code, write=flipped)
-        accesses.check_cells(f"{row}a")
+        accesses.check_cells(f"{tag}{row}a")
         accesses.access(row, code, expect=flipped)
         accesses.access(row, code, write=restored)
         accesses.access(row, code, expect=restored)
-    accesses.check_cells("end")
+    accesses.check_cells(f"{tag}end")
 
 
 def verify(name, code, rows):
@@ -220,9 +228,11 @@ def main():
     rows = [int(row) for row in os.environ.get("TRIM_ROWS", "0").split()]
     slot = take_slot()  # noqa: F841, released when the process ends
     try:
-        passes, result = [], None
+        untrimmed = os.environ.get("SIGNOFF_CORNER") == "tt" and nominal()
+        passes, result, default = [], None, None
         for code in range(STRONGEST_CODE + 1):
-            passed, written = search_step(code, rows)
+            passed, written, before = search_step(code, rows, default_first=untrimmed and code == 0)
+            default = before if before is not None else default
             passes.append(passed)
             if passed:
                 result = written
@@ -235,8 +245,8 @@ def main():
         print(f"write_errors = {errors}")
         print(f"margin_mv = {margin * 1e3:.2f}")
         print(f"ftb_mv = {ftb * 1e3:.2f}")
-        if os.environ.get("SIGNOFF_CORNER") == "tt" and nominal():
-            errors, margin, _ = verify("default", DEFAULT_CODE, rows)
+        if default is not None:
+            errors, margin = default
             print(f"default_ok = {int(errors == 0)}")
             print(f"default_margin_mv = {margin * 1e3:.2f}")
     except (MeasureError, KeyError) as error:

@@ -20,7 +20,26 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from `signoff sim` of the named
+bench at the named corner on this revision, unless the row says otherwise. The sign-off run itself judges
+every row at every corner, and `signoff/pending` lists each row that is not met with what was seen.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| function_tt | 0 errors at tt | FUNCTION_TT | FUNCTION_STATUS |
+| function | 0 errors, every corner | 178 errors at fast and 57 at sf, the fs run stopped on a time step too small, and the slow run did not end within 40 minutes (sign-off run at a 1 us step, before the step was cut to 200 ns) | not met |
+| read_access | at most 5 us, slow | dout never crossed in the read window (sign-off run) | not met |
+| hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt and 0.7 mV at slow (30 samples each), 26.9 mV at fs (3 samples) | not met |
+| trimmed_write | 1 on every sample | 1 at tt without mismatch; at a 1 us step 14 of 16 tt samples failed, and the samples have not been rerun at 200 ns | not met |
+| default_write | 1 at tt | 1 | met |
+| standby_current | at most 3 uA, fast | 0.24 uA | met |
+| hold_droop_vdd | 50 to 120 mV | 23.5 to 60.3 mV at fast | not met |
+| hold_droop_gnd | 50 to 120 mV | 152.8 to 156.6 mV at fast | not met |
+| hold_current_ratio | at least 1.5, tt | 1.77 | met |
+| average_current | at most 1 uA, tt | 0.059 uA | met |
+| trim_settle | at most 15.25 us, slow | 30.52 us, a whole period (5.68 us at tt) | not met |
+| model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | not built |
+| hold_retention_0v4, trimmed_write_0v5 | stretch | not run outside the sign-off run | stretch |
 
 ## Use
 
