@@ -26,11 +26,11 @@ every row at every corner, and `signoff/pending` lists each row that is not met 
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_tt | 0 errors at tt | FUNCTION_TT | FUNCTION_STATUS |
-| function | 0 errors, every corner | 178 errors at fast and 57 at sf, the fs run stopped on a time step too small, and the slow run did not end within 40 minutes (sign-off run at a 1 us step, before the step was cut to 200 ns) | not met |
+| function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | met |
+| function | 0 errors, every corner | 0 errors at tt; 178 errors at fast and 57 at sf, the fs run stopped on a time step too small, and the slow run had not found its operating point when the run was stopped after 28 minutes (sign-off run at a 1 us step, before the step was cut to 200 ns) | not met |
 | read_access | at most 5 us, slow | dout never crossed in the read window (sign-off run) | not met |
 | hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt and 0.7 mV at slow (30 samples each), 26.9 mV at fs (3 samples) | not met |
-| trimmed_write | 1 on every sample | 1 at tt without mismatch; at a 1 us step 14 of 16 tt samples failed, and the samples have not been rerun at 200 ns | not met |
+| trimmed_write | 1 on every sample | 1 at tt without mismatch, trim_code 1, ftb 80 mV; at a 1 us step 14 of 16 tt samples failed, and the samples have not been rerun at 200 ns | not met |
 | default_write | 1 at tt | 1 | met |
 | standby_current | at most 3 uA, fast | 0.24 uA | met |
 | hold_droop_vdd | 50 to 120 mV | 23.5 to 60.3 mV at fast | not met |

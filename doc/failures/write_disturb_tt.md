@@ -27,7 +27,8 @@ the end of the pulse (q 0.60 V, qb 0.51 V) and flips only when the wide footer r
 
 ## Fix
 
-The function and trim benches now run with a maximum step of 200 ns. A rails block whose narrow header is a
+The function and trim benches now run with a maximum step of 200 ns. With it the function bench at tt gives
+0 errors, and the trim bench at tt without mismatch writes with the found code 1 and with the default code 2. A rails block whose narrow header is a
 PMOS switched on by wrpb and whose footer is an NMOS driven by a level that falls as the code rises (vdd - ftb)
 wrote and read every access at codes 1 to 5 and pd 0 to 3 in a scratch copy of the slice at tt, with virGND
 peaking at 0.03 to 0.15 V and the write completing about 0.75 us into the pulse. That block, the mirrored
