@@ -29,7 +29,7 @@ every row at every corner, and `signoff/pending` lists each row that is not met 
 | function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | met |
 | function | 0 errors, every corner | 0 errors at tt; 178 errors at fast and 57 at sf, the fs run stopped on a time step too small, and the slow run had not found its operating point when the run was stopped after 28 minutes (sign-off run at a 1 us step, before the step was cut to 200 ns) | not met |
 | read_access | at most 5 us, slow | dout never crossed in the read window (sign-off run) | not met |
-| hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt and 0.7 mV at slow (30 samples each), 26.9 mV at fs (3 samples) | not met |
+| hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt and 0.7 mV at slow (30 samples each), 26.9 mV at fs (3 samples), from runs of the same cell before the last bench changes | not met |
 | trimmed_write | 1 on every sample | 1 at tt without mismatch, trim_code 1, ftb 80 mV; at a 1 us step 14 of 16 tt samples failed, and the samples have not been rerun at 200 ns | not met |
 | default_write | 1 at tt | 1 | met |
 | standby_current | at most 3 uA, fast | 0.24 uA | met |
@@ -37,7 +37,7 @@ every row at every corner, and `signoff/pending` lists each row that is not met 
 | hold_droop_gnd | 50 to 120 mV | 152.8 to 156.6 mV at fast | not met |
 | hold_current_ratio | at least 1.5, tt | 1.77 | met |
 | average_current | at most 1 uA, tt | 0.059 uA | met |
-| trim_settle | at most 15.25 us, slow | 30.52 us, a whole period (5.68 us at tt) | not met |
+| trim_settle | at most 15.25 us, slow | 30.52 us, a whole period (5.68 us at tt), from runs of the same netlist before its deck started the analysis inside .control | not met |
 | model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | not built |
 | hold_retention_0v4, trimmed_write_0v5 | stretch | not run outside the sign-off run | stretch |
 
