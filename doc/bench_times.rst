@@ -54,17 +54,17 @@ run at 200 ns, which made the column slice about 5% slower. Runs of the other be
      - tt
      - 16 samples
      - 2.3 min on average, 5.1 min at most
-     - 4 min
+     - 3.5 min
    * - trim
      - slow
      - 5 samples ended
      - 1.8 to 3.2 min
-     - 4 min
+     - 3.5 min
    * - standby
      - fast
      - 1
      - about 3 min (``signoff sim``)
-     - 10 min
+     - 8 min
    * - hold_ratio
      - tt
      - 1
@@ -85,4 +85,4 @@ The function bench at the slow corner has not ended within any limit tried so fa
 point does not converge in the time given. The whole sign-off run of this revision has not been timed to its
 end. An estimate from the figures above is 100 minutes with five jobs, against the 30-minute aim, and the
 limits in the configuration bound it below the 120 minutes that CI allows. Trim samples that need more than
-4 minutes, such as the ones at slow and sf where every code fails, end as time-outs and count as misses.
+3.5 minutes, such as the ones at slow and sf where every code fails, end as time-outs and count as misses.
