@@ -27,7 +27,7 @@ every row at every corner, and `signoff/pending` lists each row that is not met 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | met |
-| function | 0 errors, every corner | 0 errors at tt, 77 errors at fast and 57 at sf (sign-off run of this revision in a clean clone); with a 1 us step the fs run stopped on a time step too small and the slow run had not found its operating point after 28 minutes | not met |
+| function | 0 errors, every corner | 0 errors at tt, 77 at fast, 57 at sf and 129 at fs (sign-off run of this revision in a clean clone, stopped before its end); the slow run had not found its operating point after 28 minutes in an earlier run | not met |
 | read_access | at most 5 us, slow | dout never crossed in the read window (sign-off run) | not met |
 | hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt and 0.7 mV at slow (30 samples each), 26.9 mV at fs (3 samples), from runs of the same cell before the last bench changes | not met |
 | trimmed_write | 1 on every sample | 1 at tt without mismatch, trim_code 1, ftb 80 mV; at a 1 us step 14 of 16 tt samples failed, and the samples have not been rerun at 200 ns | not met |
