@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench on a column slice: the search code by code, then every row written and read with its result."""
+"""Trim bench on a column slice: the search code by code, then the chosen rows written and read with its result."""
 
 import fcntl
 import os
@@ -121,8 +121,8 @@ class Slice:
         lines += slice_lines() + self.stimulus.lines()
         for row, value in initial.items():
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
-        # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
         lines += self.measures
+        # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
                   ".control", "set num_threads=1", f"tran 100n {stop:.9g} 0 0.2u", ".endc", ".end", ""]
         return "\n".join(lines)
