@@ -59,6 +59,12 @@ class Stimulus:
         return text
 
 
+def supply_current(deck, start, stop):
+    """Average supply current over a window, printed in uA."""
+    deck.control += [f"meas tran idd avg i(vdd) from={start:.9g} to={stop:.9g}",
+                     "let idd_ua = -idd * 1e6", 'echo "idd_ua = $&idd_ua"']
+
+
 def macro_lines(ft_from_trim):
     pins = ["clk"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)]
     pins += [f"dout{bit}" for bit in range(BITS)] + ["we", "hold_en", "ft0", "ft1", "ft2", "pd0", "pd1"]
@@ -259,8 +265,7 @@ def average_current_deck():
         sequence.access(row, write=word_now)
         sequence.access(row)
     stop = edge_time(sequence.cycle)
-    deck.control += [f"meas tran idd avg i(vdd) from={edge_time(start_cycle):.9g} to={stop:.9g}",
-                     "let idd_ua = -idd * 1e6", 'echo "idd_ua = $&idd_ua"']
+    supply_current(deck, edge_time(start_cycle), stop)
     body = macro_lines(ft_from_trim=False) + ["", "* clock"] + sequence.clock()
     deck.write("average_current", body, stop)
 
@@ -281,8 +286,7 @@ def standby_deck(stem, hold):
             node = f"xtop.xarr.xcol{column}.{rail}"
             deck.probe(f"{rail}{column}_a", node, stop - span, kind=None)
             deck.probe(f"{rail}{column}_b", node, stop, kind=None)
-    deck.control += [f"meas tran idd avg i(vdd) from={stop - span:.9g} to={stop:.9g}",
-                     "let idd_ua = -idd * 1e6", 'echo "idd_ua = $&idd_ua"']
+    supply_current(deck, stop - span, stop)
     body = macro_lines(ft_from_trim=False) + ["", "* clock held low", "vs_clk s_clk 0 0", "rs_clk s_clk clk 1k"]
     body += ["", "* stored data"] + preload(data)
     deck.write(stem, body, stop, step="20u", largest="20u")
