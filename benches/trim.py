@@ -80,6 +80,7 @@ class Slice:
         self.stimulus = Stimulus()
         self.data = dict(data)
         self.cycle = 0
+        # (latest time that it reads, control line) of every measure
         self.measures = []
         self.checks = []
         self.saves = {"dout", "ftb"}
@@ -99,14 +100,14 @@ class Slice:
         if write is not None:
             self.stimulus.set("din0", time, write)
             self.data[row] = write
-            self.measures.append(f".meas tran ftb{self.cycle} max v(ftb) from={edge_time(self.cycle):.9g} "
-                                 f"to={sample:.9g}")
+            self.measures.append((sample, f"meas tran ftb{self.cycle} max v(ftb) from={edge_time(self.cycle):.9g} "
+                                          f"to={sample:.9g}"))
         if expect is not None:
             self.check(f"r{self.cycle}", "dout", sample, expect)
         self.cycle += 1
 
     def check(self, name, node, time, expect):
-        self.measures.append(f".meas tran {name} find v({node}) at={time:.9g}")
+        self.measures.append((time, f"meas tran {name} find v({node}) at={time:.9g}"))
         self.saves.add(node)
         self.checks.append({"name": name, "kind": "bit", "expect": str(expect)})
 
@@ -115,16 +116,36 @@ class Slice:
         for row, value in self.data.items():
             self.check(f"s{tag}_{row}", f"xcol.xcell{row}.q", time, value)
 
-    def deck(self, initial):
+    def deck(self, initial, decisions=()):
+        """The deck, paused at each decision and resumed only while one of its checks fails.
+
+        A decision is the time of its last check and the (name, expected bit) of its checks, so a search
+        ends at its first passing code, as the search logic does.
+        """
         stop = edge_time(self.cycle) + PERIOD / 2
+        threshold = float(os.environ["SIGNOFF_VDD"]) / 2
         lines = ["haisram6 trim: column slice with all row drivers, i/o, timing and footer bias"]
         lines += slice_lines() + self.stimulus.lines()
         for row, value in initial.items():
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
-        lines += self.measures
-        # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
-                  ".control", "set num_threads=1", f"tran 100n {stop:.9g} 0 0.2u", ".endc", ".end", ""]
+                  ".control", "set num_threads=1", "let going = 1"]
+        waiting = sorted(self.measures)
+        for index, (time, checks) in enumerate(list(decisions) + [(stop, None)]):
+            pause = [f"stop when time > {time:.9g}"] if checks else []
+            if index == 0:
+                # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
+                lines += pause + [f"tran 100n {stop:.9g} 0 0.2u"]
+            else:
+                lines += ["if going", "delete all"] + pause + ["resume", "end"]
+            lines += ["if going"] + [line for when, line in waiting if when <= time]
+            waiting = [(when, line) for when, line in waiting if when > time]
+            if checks:
+                passed = " and ".join(f"({name} {'gt' if expect else 'lt'} {threshold:.9g})"
+                                      for name, expect in checks)
+                lines += [f"if {passed}", "let going = 0", "end"]
+            lines += ["end"]
+        lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
 
@@ -143,11 +164,11 @@ def take_slot():
         time.sleep(1)
 
 
-def simulate(name, accesses, initial):
+def simulate(name, accesses, initial, decisions=()):
     deck_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
     log_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log")
     with open(deck_path, "w") as handle:
-        handle.write(accesses.deck(initial))
+        handle.write(accesses.deck(initial, decisions))
     result = subprocess.run(["ngspice", "-b", "-o", log_path, deck_path], capture_output=True, text=True,
                             cwd=os.environ["SIGNOFF_DIR"])
     if result.returncode != 0:
@@ -155,34 +176,65 @@ def simulate(name, accesses, initial):
     return read_values(log_path)
 
 
-def search_step(code, rows, default_first=False):
-    """One code of the search, then the rows written and read with the code that a pass would give.
-
-    The search's decision reads only its five accesses. The accesses after them cost one simulation
-    instead of two, and are judged only when this code is the first to pass. With default_first the
-    rows are written and read with the default code before the search starts, as an untrimmed part does.
-    """
+def search_accesses(accesses):
+    """The search's accesses for every code, and the checks that decide each code."""
     board = CHECKERBOARD_BIT
+    blocks = []
+    for code in range(STRONGEST_CODE + 1):
+        accesses.checks = []
+        first = accesses.cycle
+        accesses.access(SEARCH_ROW, STRONGEST_CODE, write=1 - board)
+        accesses.access(SEARCH_ROW, code, write=board)
+        accesses.access(SEARCH_ROW, code, expect=board)
+        accesses.access(SEARCH_ROW, code, write=1 - board)
+        accesses.access(SEARCH_ROW, code, expect=1 - board)
+        blocks.append((first, accesses.cycle, accesses.checks))
+    accesses.checks = []
+    return blocks
+
+
+def decisions_of(blocks):
+    return [(edge_time(last) - SETUP, [(check["name"], int(check["expect"])) for check in checks])
+            for _, last, checks in blocks]
+
+
+def judge_search(blocks, values, vdd):
+    """Pass or fail of each code in turn up to the first pass, and the last tried code's figures."""
+    passes, last = [], None
+    for first, end, checks in blocks:
+        errors, margin = count_errors(checks, values, vdd)
+        last = errors, margin, largest_ftb(values, first, end)
+        passes.append(errors == 0)
+        if errors == 0:
+            break
+    return passes, last
+
+
+def largest_ftb(values, first, end=None):
+    ftb = [value for key, value in values.items()
+           if key.startswith("ftb") and int(key[3:]) >= first and (end is None or int(key[3:]) < end)]
+    return max(ftb) if ftb else None
+
+
+def search(default_rows=()):
+    """The search in one run, paused at its first passing code.
+
+    With default_rows, those rows are first written and read with the default code, as an untrimmed
+    part does, and their errors and margin come back beside the search's.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"])
     accesses = Slice(initial_data())
     default = None
-    if default_first:
-        written_and_read(accesses, DEFAULT_CODE, rows, tag="d")
-        default = list(accesses.checks)
-        accesses.checks = []
-    accesses.access(SEARCH_ROW, STRONGEST_CODE, write=1 - board)
-    accesses.access(SEARCH_ROW, code, write=board)
-    accesses.access(SEARCH_ROW, code, expect=board)
-    accesses.access(SEARCH_ROW, code, write=1 - board)
-    accesses.access(SEARCH_ROW, code, expect=1 - board)
-    decision = list(accesses.checks)
-    accesses.checks = []
-    first = accesses.cycle
-    written_and_read(accesses, min(code + 1, STRONGEST_CODE), rows)
-    values = simulate(f"search_code{code}", accesses, initial_data())
-    errors, _ = count_errors(decision, values, float(os.environ["SIGNOFF_VDD"]))
+    if default_rows:
+        written_and_read(accesses, DEFAULT_CODE, default_rows, tag="d")
+        default, accesses.checks = accesses.checks, []
+    blocks = search_accesses(accesses)
+    # the last code needs no pause, since the run ends there
+    values = simulate("search", accesses, initial_data(), decisions_of(blocks)[:-1])
+    passes, last = judge_search(blocks, values, vdd)
     if default is not None:
-        default = count_errors(default, values, float(os.environ["SIGNOFF_VDD"]))
-    return errors == 0, judge(accesses, values, first), default
+        default = count_errors(default, values, vdd)
+    return passes, last, default
 
 
 def choose_code(passes):
@@ -207,16 +259,12 @@ def written_and_read(accesses, code, rows, tag=""):
 
 
 def verify(name, code, rows):
+    """Errors, worst margin and largest ftb of the rows written and read with one code."""
     accesses = Slice(initial_data())
     written_and_read(accesses, code, rows)
-    return judge(accesses, simulate(name, accesses, initial_data()))
-
-
-def judge(accesses, values, first=0):
-    """Errors and worst margin of the checks, and ftb at the end of the writes from cycle first on."""
+    values = simulate(name, accesses, initial_data())
     errors, margin = count_errors(accesses.checks, values, float(os.environ["SIGNOFF_VDD"]))
-    ftb = [value for key, value in values.items() if key.startswith("ftb") and int(key[3:]) >= first]
-    return errors, margin, max(ftb) if ftb else None
+    return errors, margin, largest_ftb(values, 0)
 
 
 def nominal():
@@ -229,19 +277,18 @@ def main():
     slot = take_slot()  # noqa: F841, released when the process ends
     try:
         untrimmed = os.environ.get("SIGNOFF_CORNER") == "tt" and nominal()
-        passes, result, default = [], None, None
-        for code in range(STRONGEST_CODE + 1):
-            passed, written, before = search_step(code, rows, default_first=untrimmed and code == 0)
-            default = before if before is not None else default
-            passes.append(passed)
-            if passed:
-                result = written
-                break
+        passes, searched, default = search(rows if untrimmed else ())
         found = choose_code(passes)
         print(f"trim_code = {found}")
-        print(f"rows_verified = {len(rows)}")
-        errors, margin, ftb = result if result else verify("trimmed", found, rows)
-        print(f"write_ok = {int(errors == 0)}")
+        if found == FAILED_CODE:
+            # the part flags a failed trim and has no code to write with; the figures are the strongest code's
+            errors, margin, ftb = searched
+            print("rows_verified = 0")
+            print("write_ok = 0")
+        else:
+            errors, margin, ftb = verify("trimmed", found, rows)
+            print(f"rows_verified = {len(rows)}")
+            print(f"write_ok = {int(errors == 0)}")
         print(f"write_errors = {errors}")
         print(f"margin_mv = {margin * 1e3:.2f}")
         print(f"ftb_mv = {ftb * 1e3:.2f}")

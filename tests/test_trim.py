@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
@@ -38,3 +40,76 @@ def test_without_a_corner_the_bench_fails():
     result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "trim.py")],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
+
+
+def search_blocks():
+    accesses = trim.Slice(trim.initial_data())
+    return accesses, trim.search_accesses(accesses)
+
+
+def test_each_code_is_decided_by_its_two_reads_in_order():
+    _, blocks = search_blocks()
+    assert len(blocks) == trim.STRONGEST_CODE + 1
+    for first, end, checks in blocks:
+        assert end - first == 5
+        assert [int(check["expect"]) for check in checks] == [trim.CHECKERBOARD_BIT, 1 - trim.CHECKERBOARD_BIT]
+
+
+def search_values(passing_code, vdd=0.6):
+    """Read values of a search whose reads first match at passing_code, and ftb rising with the code."""
+    _, blocks = search_blocks()
+    values = {}
+    for code, (first, _, checks) in enumerate(blocks):
+        if passing_code is not None and code > passing_code:
+            break
+        good = code == passing_code
+        for check in checks:
+            level = int(check["expect"]) if good else 1 - int(check["expect"])
+            values[check["name"]] = level * (vdd - 0.1) + 0.05
+        values[f"ftb{first + 1}"] = 0.01 * (code + 1)
+    return blocks, values
+
+
+def test_search_stops_at_the_first_pass():
+    blocks, values = search_values(2)
+    passes, (errors, margin, ftb) = trim.judge_search(blocks, values, 0.6)
+    assert passes == [False, False, True]
+    assert errors == 0
+    assert abs(margin - 0.25) < 1e-9
+    assert abs(ftb - 0.03) < 1e-9
+
+
+def test_search_without_a_pass_reports_the_strongest_code():
+    blocks, values = search_values(None)
+    passes, (errors, margin, ftb) = trim.judge_search(blocks, values, 0.6)
+    assert passes == [False] * 6
+    assert trim.choose_code(passes) == 7
+    assert errors == 2
+    assert margin < 0
+    assert abs(ftb - 0.06) < 1e-9
+
+
+def test_search_with_a_missing_read_fails():
+    blocks, values = search_values(3)
+    del values[blocks[1][2][1]["name"]]
+    with pytest.raises(trim.MeasureError):
+        trim.judge_search(blocks, values, 0.6)
+
+
+def test_the_run_pauses_on_reads_that_match_their_bits(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.6")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
+    monkeypatch.setattr(trim, "kit_cell", lambda name: [])
+    accesses, blocks = search_blocks()
+    deck = accesses.deck(trim.initial_data(), trim.decisions_of(blocks)[:-1])
+    control = deck[deck.index(".control"):]
+    zero, one = blocks[0][2]
+    assert f"if ({zero['name']} lt 0.3) and ({one['name']} gt 0.3)" in control
+    assert control.count("stop when time") == 5
+    assert control.count("resume") == 5
+    # the reads of a code are measured before its decision, and a later code's only after a resume
+    assert control.index(f"meas tran {one['name']} ") < control.index(f"if ({zero['name']} lt")
+    later = blocks[1][2][0]["name"]
+    assert control.index("resume") < control.index(f"meas tran {later} ")
