@@ -39,7 +39,7 @@ def read_checks(path):
     if not rows:
         raise MeasureError(f"{path} holds no checks")
     for row in rows:
-        if not {"name", "kind", "expect"} <= set(row) or row["kind"] not in ("bit", "not7", "edge", "cross"):
+        if not {"name", "kind", "expect"} <= set(row) or row["kind"] not in ("bit", "not7", "edge", "cross", "window"):
             raise MeasureError(f"{path}: unreadable row {row}")
     return rows
 
@@ -72,22 +72,33 @@ def count_errors(checks, values, vdd):
 
 
 def worst_access(checks, values):
-    """Latest dout crossing after its clock edge, over every read and bit."""
+    """Latest dout crossing after its clock edge, over every read and bit, and the reads that never crossed.
+
+    With a window row in the checks, a bit that did not cross within its window counts as the whole
+    window, a lower bound of its access time; without one, a missing crossing fails.
+    """
     edges = {check["name"]: float(check["expect"]) for check in checks if check["kind"] == "edge"}
-    worst = None
+    windows = [float(check["expect"]) for check in checks if check["kind"] == "window"]
+    if len(windows) > 1 or any(window <= 0 for window in windows):
+        raise MeasureError("the checks give more than one read window, or one that is not positive")
+    worst, unfinished = None, 0
     for check in checks:
         if check["kind"] != "cross":
             continue
         edge = check["expect"]
         if edge not in edges:
             raise MeasureError(f"{check['name']} refers to an unknown edge {edge}")
-        delay = lookup(values, check["name"]) - edges[edge]
+        if check["name"] not in values and windows:
+            delay = windows[0]
+            unfinished += 1
+        else:
+            delay = lookup(values, check["name"]) - edges[edge]
         if delay <= 0:
             raise MeasureError(f"{check['name']} crosses before its edge")
         worst = delay if worst is None else max(worst, delay)
     if worst is None:
         raise MeasureError("no dout crossing listed")
-    return worst
+    return worst, unfinished
 
 
 def rail_figures(values, vdd, columns, span_ms):
@@ -125,7 +136,12 @@ def main(argv=None):
             if margin is not None:
                 print(f"margin_mv = {margin * 1e3:.2f}")
         elif args.figure == "access":
-            print(f"access_us = {worst_access(read_checks(args.checks), values) * 1e6:.4f}")
+            worst, unfinished = worst_access(read_checks(args.checks), values)
+            print(f"access_us = {worst * 1e6:.4f}")
+            print(f"unfinished_reads = {unfinished}")
+            if unfinished:
+                print(f"measure: {unfinished} dout bits never crossed within the read window, so access_us is "
+                      "the window, a lower bound", file=sys.stderr)
         else:
             if not args.vdd > 0:
                 raise MeasureError("no supply voltage given")

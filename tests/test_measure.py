@@ -85,14 +85,14 @@ def test_conflicting_values_fail(tmp_path):
 def test_access_is_the_latest_crossing_after_its_own_edge():
     values = measure.read_values(case("measure_access.log"))
     checks = measure.read_checks(case("measure_access.checks.csv"))
-    assert measure.worst_access(checks, values) == pytest.approx(4.0e-6)
+    assert measure.worst_access(checks, values) == (pytest.approx(4.0e-6), 0)
 
 
 def test_access_worst_in_both_orders():
     edges = [{"name": "e1", "kind": "edge", "expect": "0"}]
     crossings = [{"name": "a", "kind": "cross", "expect": "e1"}, {"name": "b", "kind": "cross", "expect": "e1"}]
-    assert measure.worst_access(edges + crossings, {"a": 1e-6, "b": 3e-6}) == pytest.approx(3e-6)
-    assert measure.worst_access(edges + crossings, {"a": 3e-6, "b": 1e-6}) == pytest.approx(3e-6)
+    assert measure.worst_access(edges + crossings, {"a": 1e-6, "b": 3e-6})[0] == pytest.approx(3e-6)
+    assert measure.worst_access(edges + crossings, {"a": 3e-6, "b": 1e-6})[0] == pytest.approx(3e-6)
 
 
 def test_crossing_before_its_edge_fails():
@@ -105,6 +105,29 @@ def test_access_command_prints_microseconds():
     result = run("access", "--checks", case("measure_access.checks.csv"), "--log", case("measure_access.log"))
     assert result.returncode == 0
     assert "access_us = 4.0000" in result.stdout
+    assert "unfinished_reads = 0" in result.stdout
+
+
+def test_a_read_that_never_crosses_counts_as_the_window():
+    checks = [{"name": "e1", "kind": "edge", "expect": "30e-6"}, {"name": "w", "kind": "window", "expect": "2e-5"},
+              {"name": "a", "kind": "cross", "expect": "e1"}, {"name": "b", "kind": "cross", "expect": "e1"}]
+    assert measure.worst_access(checks, {"a": 31e-6}) == (pytest.approx(2e-5), 1)
+    assert measure.worst_access(checks, {"b": 31e-6}) == (pytest.approx(2e-5), 1)
+    assert measure.worst_access(checks, {"a": 31e-6, "b": 33e-6}) == (pytest.approx(3e-6), 0)
+
+
+def test_a_missing_crossing_without_a_window_fails():
+    checks = [{"name": "e1", "kind": "edge", "expect": "0"}, {"name": "a", "kind": "cross", "expect": "e1"}]
+    with pytest.raises(measure.MeasureError):
+        measure.worst_access(checks, {})
+
+
+def test_two_windows_or_a_negative_one_fail():
+    base = [{"name": "e1", "kind": "edge", "expect": "0"}, {"name": "a", "kind": "cross", "expect": "e1"}]
+    for windows in (["1e-5", "2e-5"], ["-1e-5"]):
+        checks = base + [{"name": f"w{index}", "kind": "window", "expect": value} for index, value in enumerate(windows)]
+        with pytest.raises(measure.MeasureError):
+            measure.worst_access(checks, {"a": 1e-6})
 
 
 # rails
