@@ -13,6 +13,10 @@ DEFAULT_CODE = 2
 # enough for a pass at code 0 or 1; a search that needs longer shows as errors
 SEARCH_CYCLES = 12
 HOLD_RELEASE = 15e-6
+# hold runs: the rails settle within 10 ms at slow and fast but move 1.8 mV/ms after 50 ms at sf;
+# the slope is taken over the last span
+HOLD_STOP = 0.5
+HOLD_SPAN = 50e-3
 
 
 def checkerboard(row):
@@ -92,11 +96,12 @@ def preload(data):
     return text
 
 
-def stated_state():
+def stated_state(hold=False):
     """Initial conditions of every node that a transient from uic must not find at 0 V with clk low.
 
     Rails at the supply, bitlines pre-discharged, every row and the replica row off, and the pulse logic
-    idle, so no row opens while the rest of the macro charges up from 0 V.
+    idle, so no row opens while the rest of the macro charges up from 0 V. With hold, the hold enables
+    start asserted, and the rails droop from the supply to their hold levels.
     """
     levels = {}
     for column in range(BITS):
@@ -110,7 +115,7 @@ def stated_state():
     for node, level in (("rwlb", 1), ("rwlx", 1), ("rwl", 0), ("pulx", 1), ("done", 0)):
         levels[f"xtop.xtiming.{node}"] = level
     for node, level in (("pul", 1), ("pdis", 1), ("len", 1), ("lenb", 0), ("wrp", 0), ("wrpb", 1), ("wde", 0),
-                        ("wdeb", 1), ("rde", 0), ("rdeb", 1)):
+                        ("wdeb", 1), ("rde", 0), ("rdeb", 1), ("hld", int(hold)), ("hldb", 1 - int(hold))):
         levels[f"xtop.{node}"] = level
     return [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()]
 
@@ -237,7 +242,7 @@ def function_deck():
     deck.checks.append({"name": "trim_code0_end trim_code1_end trim_code2_end", "kind": "not7", "expect": ""})
 
     body = macro_lines(ft_from_trim=True) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
-    body += preload(data) + ["", "* idle macro"] + stated_state()
+    body += preload(data) + ["", "* idle macro"] + stated_state(hold=True)
     # a step of 1 us can jump across the end of a write pulse and swap every cell of a column
     # uic, since the operating point at slow had not converged after 28 minutes
     deck.write("function", body, stop, largest="0.2u", start="uic")
@@ -299,7 +304,7 @@ def average_current_deck():
 
 
 def standby_deck(stem, hold):
-    """Idle macro at the DC solution, half the columns all ones and half all zeros."""
+    """Idle macro with the rails settled, half the columns all ones and half all zeros."""
     title = f"haisram6 {stem}: idle macro with hold_en {'high' if hold else 'low'}, mixed column data"
     deck = Deck(title)
     sequence = Sequencer(deck)
@@ -307,17 +312,21 @@ def standby_deck(stem, hold):
     for pin, level in zip(("ft0", "ft1", "ft2"), (0, 1, 0)):
         deck.stimulus.set(pin, 0.0, level)
     data = {row: [1 if bit < 8 else 0 for bit in range(BITS)] for row in range(ROWS)}
-    span = 1e-3
-    stop = 2e-3
     for column in range(BITS):
         for rail in ("vvdd", "vgnd"):
             node = f"xtop.xarr.xcol{column}.{rail}"
-            deck.probe(f"{rail}{column}_a", node, stop - span, kind=None)
-            deck.probe(f"{rail}{column}_b", node, stop, kind=None)
-    supply_current(deck, stop - span, stop)
+            deck.probe(f"{rail}{column}_a", node, HOLD_STOP - HOLD_SPAN, kind=None)
+            deck.probe(f"{rail}{column}_b", node, HOLD_STOP, kind=None)
+    supply_current(deck, HOLD_STOP - HOLD_SPAN, HOLD_STOP)
     body = macro_lines(ft_from_trim=False) + ["", "* clock held low", "vs_clk s_clk 0 0", "rs_clk s_clk clk 1k"]
-    body += ["", "* stored data"] + preload(data)
-    deck.write(stem, body, stop, step="20u", largest="20u")
+    body += ["", "* stored data"] + preload(data) + ["", "* idle macro"] + stated_state(hold)
+    hold_run(deck, stem, body)
+
+
+def hold_run(deck, stem, body):
+    # the operating point in hold ran past 8 minutes at every corner, so the rails settle in a transient
+    # from the stated state instead, and the figures count only once the rail slope is small
+    deck.write(stem, body, HOLD_STOP, step="1u", largest="10m", start="uic")
 
 
 def retention_deck():
@@ -326,13 +335,12 @@ def retention_deck():
     sequence = Sequencer(deck)
     deck.stimulus.set("hold_en", 0.0, 1)
     data = {row: checkerboard(row) for row in range(ROWS)}
-    stop = 2e-3
     for row in range(ROWS):
         for bit in range(BITS):
-            deck.probe(f"s{row}_b{bit}", cell_node(row, bit), stop, expect=data[row][bit])
+            deck.probe(f"s{row}_b{bit}", cell_node(row, bit), HOLD_STOP, expect=data[row][bit])
     body = macro_lines(ft_from_trim=False) + ["", "* clock held low", "vs_clk s_clk 0 0", "rs_clk s_clk clk 1k"]
-    body += ["", "* stored data"] + preload(data)
-    deck.write("retention", body, stop, step="20u", largest="20u")
+    body += ["", "* stored data"] + preload(data) + ["", "* idle macro"] + stated_state(hold=True)
+    hold_run(deck, "retention", body)
 
 
 def hold_ratio_deck():
