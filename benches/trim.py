@@ -24,32 +24,72 @@ SLOTS = int(os.environ.get("TRIM_SLOTS", "5"))
 # gate and wire load of the 15 columns that the slice leaves out
 OTHER_COLUMNS_WORDLINE = "15f"
 OTHER_COLUMNS_FOOTER = "20f"
+# input capacitance of the kit's nand3_2 and nand4_2 at tt (Liberty, in fF), for the row drivers that the
+# slice leaves out; the Liberty figures are taken at 1.8 V, which overstates the load at 0.55 V
+DRIVER_INPUT_FF = {"clk": 4.340 + 4.294, "pul": 4.468 + 4.379, "wq": 4.438}
 
 
 def kit_cell(name):
     """A kit cell's subcircuit from the PDK, for the dout load that no listed block uses."""
     path = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                         "sky130_fd_sc_hd.spice")
-    lines, inside = [], False
     with open(path) as library:
-        for line in library:
-            if line.lower().startswith(f".subckt {name} "):
-                inside = True
-            if inside:
-                lines.append(line.rstrip())
-                if line.lower().startswith(".ends"):
-                    return lines
-    raise MeasureError(f"{name} is not in {path}")
+        return subcircuit(library.read(), name)
 
 
 def initial_data():
     return {row: row % 2 for row in range(ROWS)}
 
 
-def slice_lines():
+def subcircuit(text, name):
+    """The lines of one .subckt of a netlist, from its .subckt line to its .ends."""
+    lines, inside = [], False
+    for line in text.split("\n"):
+        if line.lower().startswith(f".subckt {name} "):
+            inside = True
+        if inside:
+            lines.append(line.rstrip())
+            if line.lower().startswith(".ends"):
+                return lines
+    raise MeasureError(f"{name} is not in the netlist")
+
+
+def decoder_slice(decoder, driven):
+    """The decoder with the wlb and wl drivers of the driven rows only, renamed haisram6_decoder_slice.
+
+    Every row select stays, so the latches see their whole load. Each row left out has its wlb held at vdd
+    and its wl at vss through 1 kOhm, and the inputs of its two drivers stay on clk, pul and wq as
+    capacitors.
+    """
+    if not decoder or not decoder[0].lower().startswith(".subckt haisram6_decoder "):
+        raise MeasureError("the decoder subcircuit is missing")
+    kept, counts = [decoder[0].replace("haisram6_decoder", "haisram6_decoder_slice", 1)], {}
+    for line in decoder[1:-1]:
+        words = line.split()
+        prefix = next((name for name in ("xwlb", "xwlx", "xwl") if words and words[0].startswith(name)
+                       and words[0][len(name):].isdigit()), None)
+        if prefix:
+            row = int(words[0][len(prefix):])
+            counts[row] = counts.get(row, 0) + 1
+            if row not in driven:
+                continue
+        kept.append(line)
+    if sorted(counts) != list(range(ROWS)) or set(counts.values()) != {3}:
+        raise MeasureError("the decoder does not have three driver cells for each of its rows")
+    idle = [row for row in range(ROWS) if row not in driven]
+    for row in idle:
+        kept += [f"rslice_wlb{row} wlb{row} vdd 1k", f"rslice_wl{row} wl{row} vss 1k"]
+    for node, load in DRIVER_INPUT_FF.items():
+        kept.append(f"cslice_{node} {node} vss {load * len(idle):.4g}f")
+    return kept + [".ends haisram6_decoder_slice"]
+
+
+def slice_lines(driven):
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        decoder = decoder_slice(subcircuit(netlist.read(), "haisram6_decoder"), driven)
     lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {os.path.join(ROOT, 'cells', 'haisram6_column.spice')}", ""]
-    lines += kit_cell("sky130_fd_sc_hd__inv_1") + ["", "vdd vdd 0 {vdd}"]
+    lines += kit_cell("sky130_fd_sc_hd__inv_1") + [""] + decoder + ["", "vdd vdd 0 {vdd}"]
     latched = [(f"addr{bit}", f"a{bit}", f"ab{bit}") for bit in range(4)]
     latched += [("din0", "dq0", "dqb0"), ("we", "wq", "wqb")]
     latched += [(f"ft{bit}", f"c{bit}", f"cb{bit}") for bit in range(3)]
@@ -60,7 +100,7 @@ def slice_lines():
     rows = range(ROWS)
     wordlines = " ".join(f"wl{row}" for row in rows) + " " + " ".join(f"wlb{row}" for row in rows)
     lines += ["xtiming clk wq hold_en pd0 pd1 pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vdd 0 haisram6_timing",
-              f"xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul {wordlines} vdd 0 haisram6_decoder",
+              f"xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul {wordlines} vdd 0 haisram6_decoder_slice",
               "xftbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb ftb vdd 0 haisram6_ftbias",
               f"xcol bl {wordlines} wrp wrpb hld hldb ftb vdd 0 haisram6_column",
               "xio bl dq0 dqb0 pdis wde wdeb rde rdeb dout vdd 0 haisram6_colio",
@@ -76,7 +116,8 @@ def slice_lines():
 class Slice:
     """One deck of accesses on the slice, with what every read and cell must hold."""
 
-    def __init__(self, data):
+    def __init__(self, data, driven):
+        self.driven = set(driven)
         self.stimulus = Stimulus()
         self.data = dict(data)
         self.cycle = 0
@@ -90,6 +131,8 @@ class Slice:
         self.stimulus.set("pd1", 0.0, 0)
 
     def access(self, row, code, write=None, expect=None):
+        if row not in self.driven:
+            raise MeasureError(f"row {row} has no driver in the slice")
         time = 0.0 if self.cycle == 0 else edge_time(self.cycle - 1) + SETUP
         for bit in range(4):
             self.stimulus.set(f"addr{bit}", time, (row >> bit) & 1)
@@ -125,7 +168,7 @@ class Slice:
         stop = edge_time(self.cycle) + PERIOD / 2
         threshold = float(os.environ["SIGNOFF_VDD"]) / 2
         lines = ["haisram6 trim: column slice with all row drivers, i/o, timing and footer bias"]
-        lines += slice_lines() + self.stimulus.lines()
+        lines += slice_lines(self.driven) + self.stimulus.lines()
         for row, value in initial.items():
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
@@ -216,17 +259,22 @@ def largest_ftb(values, first, end=None):
     return max(ftb) if ftb else None
 
 
-def search(default_rows=()):
+def driven_rows(rows):
+    """The rows whose drivers the slice carries: the search's row and the rows that are verified."""
+    return {SEARCH_ROW, *rows}
+
+
+def search(rows, untrimmed):
     """The search in one run, paused at its first passing code.
 
-    With default_rows, those rows are first written and read with the default code, as an untrimmed
-    part does, and their errors and margin come back beside the search's.
+    Untrimmed, the rows are first written and read with the default code, as an untrimmed part does, and
+    their errors and margin come back beside the search's.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
-    accesses = Slice(initial_data())
+    accesses = Slice(initial_data(), driven_rows(rows))
     default = None
-    if default_rows:
-        written_and_read(accesses, DEFAULT_CODE, default_rows, tag="d")
+    if untrimmed:
+        written_and_read(accesses, DEFAULT_CODE, rows, tag="d")
         default, accesses.checks = accesses.checks, []
     blocks = search_accesses(accesses)
     # the last code needs no pause, since the run ends there
@@ -260,7 +308,7 @@ def written_and_read(accesses, code, rows, tag=""):
 
 def verify(name, code, rows):
     """Errors, worst margin and largest ftb of the rows written and read with one code."""
-    accesses = Slice(initial_data())
+    accesses = Slice(initial_data(), driven_rows(rows))
     written_and_read(accesses, code, rows)
     values = simulate(name, accesses, initial_data())
     errors, margin = count_errors(accesses.checks, values, float(os.environ["SIGNOFF_VDD"]))
@@ -277,7 +325,7 @@ def main():
     slot = take_slot()  # noqa: F841, released when the process ends
     try:
         untrimmed = os.environ.get("SIGNOFF_CORNER") == "tt" and nominal()
-        passes, searched, default = search(rows if untrimmed else ())
+        passes, searched, default = search(rows, untrimmed)
         found = choose_code(passes)
         print(f"trim_code = {found}")
         if found == FAILED_CODE:

@@ -59,8 +59,9 @@ Review of the plan
      - After the search the trim bench writes and reads both polarities with the found code in rows other
        than row 15 and checks every cell of the column after each row's first write.
      - Rows trimmed_write and default_write (``benches/trim.py``), which write and read row 0 besides the
-       search's row 15, for CPU time. ``TRIM_ROWS`` selects more rows, but no run has covered all 16 yet, and
-       that stands in signoff/pending.
+       search's row 15, for CPU time, on a slice that carries the drivers of those two rows only
+       (``doc/failures/trim_sample_time.md``). ``TRIM_ROWS`` selects more rows, but no run has covered all
+       16 yet, and that stands in signoff/pending.
    * - 7
      - Search timing booked against the falling edge leaves 10.3 us for a compare and too little for the
        latches and decoder.
@@ -84,15 +85,18 @@ Review of the plan
    * - 10
      - Hold rails settle in tens of milliseconds, so a short run from a non-DC start measures full rails.
      - minor
-     - Hold benches start at the DC solution in hold and print the rail slope, and the standby figures are
-       refused while any rail moves 1 mV/ms or more.
-     - The standby bench (``rail_slope_mv_per_ms``) and hold_snm.
+     - The whole-macro operating point in hold did not converge within the bench limits
+       (``doc/failures/standby_operating_point.md``), so the standby and retention benches let the rails
+       droop from the supply for 0.5 s in a transient, print the rail slope over the last 50 ms, and refuse
+       the figures while any rail moves 1 mV/ms or more. hold_snm and hold_ratio keep their operating points.
+     - The standby bench (``rail_slope_mv_per_ms``) at every corner, hold_ratio and hold_snm.
    * - 11
      - CI time unbudgeted, 23 to 100 minutes on 8 cores.
      - major
-     - Each bench has a time limit, the trim search stops at its first pass, benches save only measured
-       nodes, and the sign-off run uses five jobs, which is what memory allows
-       (``doc/failures/simulation_cost.md``).
+     - Each bench has a time limit, the trim search runs as one simulation that ends at its first pass,
+       whole-macro benches start from a stated state instead of an operating point, benches save only
+       measured nodes, and the sign-off run uses five jobs, which is what memory allows
+       (``doc/failures/simulation_cost.md``, ``trim_sample_time.md``, ``function_slow_operating_point.md``).
      - Bench times recorded in ``doc/bench_times.rst``. The run is far over the 30-minute aim.
 
 Cases raised later
@@ -129,8 +133,9 @@ Cases raised later
      - major
      - hold_en may be high only while clk is stopped, and must fall at least 15 us before the next rising
        edge, so the wide pair restores both rails first (see also row 15).
-     - The function bench starts at the DC solution in hold, releases hold_en 15.5 us before the first edge
-       and writes and reads back at once, at every corner.
+     - The function bench starts in hold from its stated state, releases hold_en 15 us after the start and
+       15.5 us before the first edge, and writes and reads back at once, at every corner. Its rails start at
+       the supply, so the case of fully drooped rails is not reproduced by it, and the hold rule carries it.
 
 Review of the changes
 ---------------------

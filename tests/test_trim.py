@@ -43,7 +43,7 @@ def test_without_a_corner_the_bench_fails():
 
 
 def search_blocks():
-    accesses = trim.Slice(trim.initial_data())
+    accesses = trim.Slice(trim.initial_data(), trim.driven_rows([0]))
     return accesses, trim.search_accesses(accesses)
 
 
@@ -102,6 +102,7 @@ def test_the_run_pauses_on_reads_that_match_their_bits(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
     monkeypatch.setattr(trim, "kit_cell", lambda name: [])
+    monkeypatch.setattr(trim, "slice_lines", lambda driven: [])
     accesses, blocks = search_blocks()
     deck = accesses.deck(trim.initial_data(), trim.decisions_of(blocks)[:-1])
     control = deck[deck.index(".control"):]
@@ -113,3 +114,51 @@ def test_the_run_pauses_on_reads_that_match_their_bits(monkeypatch):
     assert control.index(f"meas tran {one['name']} ") < control.index(f"if ({zero['name']} lt")
     later = blocks[1][2][0]["name"]
     assert control.index("resume") < control.index(f"meas tran {later} ")
+
+
+DECODER = os.path.join(HERE, "..", "cells", "haisram6_decoder.spice")
+
+
+def decoder_lines():
+    with open(DECODER) as netlist:
+        return trim.subcircuit(netlist.read(), "haisram6_decoder")
+
+
+def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
+    lines = trim.decoder_slice(decoder_lines(), {0, 15})
+    assert lines[0].startswith(".subckt haisram6_decoder_slice ")
+    assert lines[-1] == ".ends haisram6_decoder_slice"
+    cells = [line.split()[-1] for line in lines if line.startswith("x")]
+    assert cells.count("sky130_fd_sc_hd__nand4_1") == 16
+    assert cells.count("sky130_fd_sc_hd__inv_2") == 16
+    for driver in ("sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__nand4_2", "sky130_fd_sc_hd__inv_4"):
+        assert cells.count(driver) == 2
+    names = {line.split()[0] for line in lines if line.strip()}
+    assert {"xwlb0", "xwlx15", "xwl15"} <= names and not {"xwlb1", "xwlx14", "xwl7"} & names
+
+
+def test_slice_decoder_holds_idle_rows_off_and_keeps_their_load():
+    lines = trim.decoder_slice(decoder_lines(), {15})
+    ties = [line.split() for line in lines if line.startswith("rslice_")]
+    assert ["rslice_wlb3", "wlb3", "vdd", "1k"] in ties and ["rslice_wl3", "wl3", "vss", "1k"] in ties
+    assert len(ties) == 30
+    loads = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines if line.startswith("cslice_")}
+    # fifteen rows of nand3_2 and nand4_2 inputs on clk, about 8.6 fF a row
+    assert loads["clk"] == pytest.approx(15 * 8.634, rel=1e-3)
+    assert loads["wq"] == pytest.approx(15 * 4.438, rel=1e-3)
+
+
+def test_slice_decoder_refuses_a_damaged_decoder():
+    lines = decoder_lines()
+    with pytest.raises(trim.MeasureError):
+        trim.decoder_slice([line for line in lines if not line.startswith("xwlx7 ")], {15})
+    with pytest.raises(trim.MeasureError):
+        trim.decoder_slice(lines[1:], {15})
+    with pytest.raises(trim.MeasureError):
+        trim.subcircuit("\n".join(lines), "haisram6_timing")
+
+
+def test_a_row_without_a_driver_is_refused():
+    accesses = trim.Slice(trim.initial_data(), {15})
+    with pytest.raises(trim.MeasureError):
+        accesses.access(3, 2, write=1)

@@ -28,3 +28,18 @@ A larger maximum time step was tried on the verification run at tt and did not h
 points against 1,051 at 200 ns but took 2.65 minutes against 2.27, and 1 us with trtol 1 took 2.89 minutes.
 The gear method at 1 us had reached only the first code of the search at sf after the time in which the
 trapezoidal run at 200 ns finished all six. The benches keep the trapezoidal method at 200 ns.
+
+Even so, a sample where every code fails took about 6.5 minutes of a five-job sign-off run, and the trim
+samples alone would have kept the run past its 120-minute limit (the clean-clone run was stopped after 52
+minutes, with 26 of 97 trim runs ended). Two thirds of the slice's CPU time went to the wlb and wl drivers of
+the 14 rows that the bench never accesses, whose kit cells switch on every edge of clk and pul. The slice
+therefore carries the drivers of the rows that it accesses (row 15 and the verified rows, TRIM_ROWS), keeps
+all 16 row selects so that the latches see their whole load, holds each other row's wlb at VDD and wl at VSS
+through 1 kOhm, and puts the input capacitance of the left-out nand3_2 and nand4_2 cells (Liberty figures at
+1.8 V, which overstate it at 0.55 V) on clk, pul and wq. The decoder of the slice is cut from the netlist that
+signoff supplies (`decoder_slice` in `benches/trim.py`), so it follows the block.
+
+The two slices were compared without mismatch on the same accesses. At tt the verification run gave the
+same reads within 5 mV and ftb within 1 mV, in 1.06 minutes against 2.5 minutes beside four other runs. At
+slow the search gave the same reads of every code (0.2 mV, both failing) and ftb within 2.3 mV. Disturb of
+the other rows by glitches of their own drivers is left to the function bench, which simulates every driver.
