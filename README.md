@@ -20,26 +20,36 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from `signoff sim` of the named
-bench at the named corner on this revision, unless the row says otherwise. The sign-off run itself judges
-every row at every corner, and `signoff/pending` lists each row that is not met with what was seen.
+Every figure below comes from the schematic (no block is drawn yet) and from the clean-clone CI run of
+commit 55de358 (`.ci/run`, 91.8 minutes), whose sign-off run ended SIGNOFF OPEN. Mean minus 3 sigma and
+sample counts are over the fixed-seed mismatch samples of that run. `signoff/pending` lists each row that
+is not met with what was seen, and `doc/bench_times.rst` gives the time of every run.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | met |
-| function | 0 errors, every corner | 0 errors at tt, 77 at fast, 57 at sf and 129 at fs (sign-off run of this revision in a clean clone, stopped before its end); the slow run had not found its operating point after 28 minutes in an earlier run | not met |
-| read_access | at most 5 us, slow | dout never crossed in the read window (sign-off run) | not met |
-| hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt and 0.7 mV at slow (30 samples each), 26.9 mV at fs (3 samples), from runs of the same cell before the last bench changes | not met |
-| trimmed_write | 1 on every sample | 1 at tt without mismatch, trim_code 1, ftb 80 mV; at a 1 us step 14 of 16 tt samples failed, and the samples have not been rerun at 200 ns | not met |
-| default_write | 1 at tt | 1 | met |
-| standby_current | at most 3 uA, fast | 0.24 uA | met |
-| hold_droop_vdd | 50 to 120 mV | 23.5 to 60.3 mV at fast | not met |
-| hold_droop_gnd | 50 to 120 mV | 152.8 to 156.6 mV at fast | not met |
+| function | 0 errors, every corner | 0 at tt, 81 at slow, 69 at fast, 73 at sf, 73 at fs; the search does not end at the four outer corners | not met |
+| read_access | at most 5 us, slow | no dout bit crossed within the read window, so the figure is the window, 30.52 us, a lower bound | not met |
+| read_access_sf (project row) | at most 5 us, sf | as at slow, 30.52 us, a lower bound | not met |
+| hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt, -1.5 mV at slow, 55.1 mV at fast, 39.5 mV at sf, 31.0 mV at fs | not met |
+| trimmed_write | 1 on every sample | 9 of 16 samples at tt and 4 of 16 at fast write with the found code; at slow, sf and fs no code writes, so the search ends with trim_code 7 | not met |
+| default_write | 1 at tt | 1, worst margin 300 mV | met |
+| standby_current | at most 3 uA, fast | 0.273 uA | met |
+| hold_droop_vdd | 50 to 120 mV | 52.7 to 76.6 mV at tt, 133 to 160 mV at slow, 23.4 to 60.1 mV at fast, 141 to 169 mV at sf, 27.0 to 81.4 mV at fs | not met |
+| hold_droop_gnd | 50 to 120 mV | 84.5 to 95.1 mV at tt, 104.5 to 122.3 mV at slow, 152.5 to 156.4 mV at fast, 71.6 to 90.3 mV at sf, 39.7 to 41.8 mV at fs | not met |
 | hold_current_ratio | at least 1.5, tt | 1.77 | met |
 | average_current | at most 1 uA, tt | 0.059 uA | met |
-| trim_settle | at most 15.25 us, slow | 30.52 us, a whole period (5.68 us at tt), from runs of the same netlist before its deck started the analysis inside .control | not met |
+| trim_settle | at most 15.25 us, slow | 30.52 us, a whole period; the search never completes | not met |
+| trim_settle_sf (project row) | at most 30.5 us, sf | 30.52 us | not met |
 | model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | not built |
-| hold_retention_0v4, trimmed_write_0v5 | stretch | not run outside the sign-off run | stretch |
+| hold_retention_0v4 | stretch, 0 errors at 0.4 V | 0 errors, worst margin 135 mV | stretch, met |
+| trimmed_write_0v5 | stretch, 1 on every sample at 0.5 V | 2 of 16 samples write | stretch, not met |
+
+The hold droops and the standby current come from a transient in which the rails droop from the supply
+for 0.5 s, with the figures taken over the last 50 ms once no rail moves 1 mV/ms or more
+(`doc/failures/standby_operating_point.md`). The whole-macro benches start from a stated state rather
+than an operating point (`doc/failures/function_slow_operating_point.md`), and the trim bench runs on a
+column slice that carries the row drivers of the rows it accesses (`doc/failures/trim_sample_time.md`).
 
 ## Use
 

@@ -39,7 +39,14 @@ through 1 kOhm, and puts the input capacitance of the left-out nand3_2 and nand4
 1.8 V, which overstate it at 0.55 V) on clk, pul and wq. The decoder of the slice is cut from the netlist that
 signoff supplies (`decoder_slice` in `benches/trim.py`), so it follows the block.
 
-The two slices were compared without mismatch on the same accesses. At tt the verification run gave the
-same reads within 5 mV and ftb within 1 mV, in 1.06 minutes against 2.5 minutes beside four other runs. At
-slow the search gave the same reads of every code (0.2 mV, both failing) and ftb within 2.3 mV. Disturb of
-the other rows by glitches of their own drivers is left to the function bench, which simulates every driver.
+The two slices were compared without mismatch on the same accesses. At tt the verification run of row 0
+with code 1 gave the same reads within 5 mV and ftb within 1 mV, in 1.06 minutes against 2.5 minutes beside
+four other runs. At slow the search gave the same reads of every code (0.2 mV, both failing) and ftb within
+2.3 mV. The reduced slice is not equivalent where a write of 1 is marginal, though. In the CI run at tt
+without mismatch its search read 0 after every write of 1 to row 15 up to code 4, found code 5 and failed
+its verification, while the full slice on the same deck passed code 0 and wrote both rows. With the
+lumped capacitors taken off, row 15 passed at code 0 but the write of 1 to row 0 before the search failed.
+A write of 1 at tt therefore turns on a few fF of load on clk, pul and wq, which is a weakness of the
+rails and the write pulse, not of the bench, and the reduced slice stands in signoff/pending until the
+write has margin. Disturb of the other rows by glitches of their own drivers is left to the function
+bench, which simulates every driver.
