@@ -19,7 +19,8 @@ stepping in place of gmin stepping.
 The standby and retention benches start from the stated state of the other whole-macro benches with the
 hold enables asserted (`uic`), so both rails of every column begin at the supply and droop to their hold
 levels in a transient of 0.5 s with steps of up to 10 ms. The figures are taken over the last 50 ms, and
-the rail slope over that span must be under 1 mV/ms, or the run fails. At fast the run takes about a
-minute and gives the droops that the earlier operating-point runs gave (23.6 and 60.4 mV on virVDD, 153.0
-and 156.7 mV on virGND). At sf the rails still moved 1.8 mV/ms after 50 ms, which set the length of 0.5 s.
+the rail slope over that span must be under 1 mV/ms, or the run fails. At fast a `signoff sim` run
+of the deck with a 50 ms transient took about a minute and gave the droops that the earlier
+operating-point runs gave (23.6 and 60.4 mV on virVDD, 153.0 and 156.7 mV on virGND), and the 0.5 s deck
+gave 23.4 to 60.1 mV and 152.5 to 156.4 mV in the clean-clone CI run. At sf the rails still moved 1.8 mV/ms after 50 ms, which set the length of 0.5 s.
 hold_ratio keeps its operating point, since the array alone converges in about two minutes.
