@@ -167,7 +167,7 @@ class Slice:
         """
         stop = edge_time(self.cycle) + PERIOD / 2
         threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-        lines = ["haisram6 trim: column slice with all row drivers, i/o, timing and footer bias"]
+        lines = ["haisram6 trim: column slice with the drivers of its accessed rows, i/o, timing and footer bias"]
         lines += slice_lines(self.driven) + self.stimulus.lines()
         for row, value in initial.items():
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
