@@ -12,7 +12,11 @@ all: function
 
 include mk/trim.mk
 
-netlists: build/haisram6_trim.spice
+netlists: build/haisram6_trim.spice build/sky130_fd_sc_hd_junctions.spice
+
+# the kit's cell netlists with junction areas, included ahead of the kit's own by signoff/haisram6.toml
+build/sky130_fd_sc_hd_junctions.spice: scripts/kit_junctions.py
+	$(PYTHON) scripts/kit_junctions.py -o $@
 
 benches: $(GENERATED) trim-deck
 

@@ -1,11 +1,27 @@
-column write and read at one ftb level
+column write and read at every footer code
 
 .include ../cells/haisram6_column.spice
 
+.param code0=0 code1=0 code2=0
+
 vsupply vdd 0 {vdd}
 
-* footer bias during the write pulse
-.param ftb_level=0.25
+* well bias
+xwell vnwp vdd 0 haisram6_wellbias
+
+* footer code, static through the run
+vc0 c0_drive 0 {code0*vdd}
+rc0 c0_drive c0 1k
+vcb0 cb0_drive 0 {vdd-code0*vdd}
+rcb0 cb0_drive cb0 1k
+vc1 c1_drive 0 {code1*vdd}
+rc1 c1_drive c1 1k
+vcb1 cb1_drive 0 {vdd-code1*vdd}
+rcb1 cb1_drive cb1 1k
+vc2 c2_drive 0 {code2*vdd}
+rc2 c2_drive c2 1k
+vcb2 cb2_drive 0 {vdd-code2*vdd}
+rcb2 cb2_drive cb2 1k
 
 * stimulus, 1 kohm and 5 ns edges
 vpdis pdis_drive 0 pwl(0 {vdd} 5u {vdd} 5.0050u 0 17.4u 0 17.4050u {vdd} 25u {vdd} 25.0050u 0 35.2u 0 35.2050u {vdd} 40u {vdd} 40.0050u 0 52.4u 0 52.4050u {vdd} 60u {vdd} 60.0050u 0 70.2u 0 70.2050u {vdd})
@@ -18,8 +34,6 @@ vwrp wrp_drive 0 pwl(0 0 5u 0 5.0050u {vdd} 17.2u {vdd} 17.2050u 0 40u 0 40.0050
 rwrp wrp_drive wrp 1k
 vwrpb wrpb_drive 0 pwl(0 {vdd} 5u {vdd} 5.0050u 0 17.2u 0 17.2050u {vdd} 40u {vdd} 40.0050u 0 52.2u 0 52.2050u {vdd})
 rwrpb wrpb_drive wrpb 1k
-vftb ftb_drive 0 pwl(0 0 5u 0 5.0050u {ftb_level} 17.2u {ftb_level} 17.2050u 0 40u 0 40.0050u {ftb_level} 52.2u {ftb_level} 52.2050u 0)
-rftb ftb_drive ftb 1k
 vwl0 wl0_drive 0 pwl(0 0 5.1u 0 5.1050u {vdd} 17.1u {vdd} 17.1050u 0 40.1u 0 40.1050u {vdd} 52.1u {vdd} 52.1050u 0)
 rwl0 wl0_drive wl0 1k
 vwlb0 wlb0_drive 0 pwl(0 {vdd} 5.1u {vdd} 5.1050u 0 17.1u 0 17.1050u {vdd} 25.05u {vdd} 25.0550u 0 35.05u 0 35.0550u {vdd} 40.1u {vdd} 40.1050u 0 52.1u 0 52.1050u {vdd} 60.05u {vdd} 60.0550u 0 70.05u 0 70.0550u {vdd})
@@ -66,10 +80,13 @@ rwlb14 high wlb14 1k
 rwl15 0 wl15 1k
 rwlb15 high wlb15 1k
 
-* one column, its i/o and the dout load
-xcol bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrp wrpb hld hldb ftb vdd 0 haisram6_column
-xio bl dq dqb pdis wde wdeb rde rdeb dout vdd 0 haisram6_colio
-xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
+* one column, its i/o, the footer bias and the dout load
+xcol bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrp wrpb hld hldb ftb vnwp vdd 0 haisram6_column
+xio bl dq dqb pdis wde wdeb rde rdeb dout vnwp vdd 0 haisram6_colio
+xbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb hld hldb ftb vnwp vdd 0 haisram6_ftbias
+* the other 15 columns' footer gates and the wire across them
+cwftb ftb 0 20f
+xload dout 0 0 vnwp vdd doutb sky130_fd_sc_hd__inv_1
 
 * stored data
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
@@ -90,27 +107,39 @@ xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 .ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
 .ic v(dout)=0 v(xio.keep)={vdd}
 
-.save v(vdd) v(xcol.xcell0.qb) v(bl) v(wl0) v(wlb0) v(dout) v(xio.sense) v(xcol.vvdd) v(xcol.vgnd) v(xcol.xcell0.q) v(xcol.xcell1.q) v(xcol.xcell2.q) v(xcol.xcell3.q) v(xcol.xcell4.q) v(xcol.xcell5.q) v(xcol.xcell6.q) v(xcol.xcell7.q) v(xcol.xcell8.q) v(xcol.xcell9.q) v(xcol.xcell10.q) v(xcol.xcell11.q) v(xcol.xcell12.q) v(xcol.xcell13.q) v(xcol.xcell14.q) v(xcol.xcell15.q)
+.save v(vdd) v(vnwp) v(ftb) v(xcol.xcell0.qb) v(bl) v(wl0) v(wlb0) v(dout) v(xio.sense) v(xcol.vvdd) v(xcol.vgnd) v(xcol.xcell0.q) v(xcol.xcell1.q) v(xcol.xcell2.q) v(xcol.xcell3.q) v(xcol.xcell4.q) v(xcol.xcell5.q) v(xcol.xcell6.q) v(xcol.xcell7.q) v(xcol.xcell8.q) v(xcol.xcell9.q) v(xcol.xcell10.q) v(xcol.xcell11.q) v(xcol.xcell12.q) v(xcol.xcell13.q) v(xcol.xcell14.q) v(xcol.xcell15.q)
 
 .control
 set num_threads=1
+
+* code 0
+alterparam code0=0
+alterparam code1=0
+alterparam code2=0
+reset
 tran 10n 75u
+meas tran nwp_level find v(vnwp) at=4u
+let well_bias_mv = 1000 * (v(vdd)[0] - nwp_level)
+echo well_bias_mv = $&well_bias_mv
 let half = v(vdd)[0] / 2
 set half = $&half
-
-* write 1 into row 0, then read it
+let w1_t = -1e-6
+let w0_t = -1e-6
+let r1_bl = -1e-6
+let r1_dout = -1e-6
 meas tran w1_t trig v(wl0) val=$half rise=1 targ v(xcol.xcell0.qb) val=$half fall=1
 meas tran w1_q find v(xcol.xcell0.q) at=20u
-meas tran w1_vvdd min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_min min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_max max v(xcol.vvdd) from=5u to=17.4u
 meas tran w1_vgnd max v(xcol.vgnd) from=5u to=17.4u
+meas tran w1_ftb find v(ftb) at=17u
 meas tran r1_bl trig v(wlb0) val=$half fall=2 targ v(xio.sense) val=$half fall=1 td=24u
 meas tran r1_dout trig v(wlb0) val=$half fall=2 targ v(dout) val=$half rise=1 td=24u
 meas tran r1_held find v(dout) at=38u
-
-* write 0 into row 0, then read it
 meas tran w0_t trig v(wl0) val=$half rise=2 targ v(xcol.xcell0.qb) val=$half rise=1 td=39u
 meas tran w0_q find v(xcol.xcell0.q) at=55u
-meas tran w0_vvdd min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_min min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_max max v(xcol.vvdd) from=40u to=52.4u
 meas tran w0_vgnd max v(xcol.vgnd) from=40u to=52.4u
 meas tran r0_blmax max v(bl) from=60.1u to=70.05u
 meas tran r0_held find v(dout) at=74u
@@ -129,50 +158,520 @@ meas tran keep12 find v(xcol.xcell12.q) at=74u
 meas tran keep13 find v(xcol.xcell13.q) at=74u
 meas tran keep14 find v(xcol.xcell14.q) at=74u
 meas tran keep15 find v(xcol.xcell15.q) at=74u
+let code0_write1_us = 1e6 * w1_t
+let code0_write1_ok = w1_q gt half
+let code0_write1_vgnd_peak_mv = 1000 * w1_vgnd
+let code0_write1_vvdd_min_mv = 1000 * w1_vvdd_min
+let code0_write1_vvdd_peak_mv = 1000 * w1_vvdd_max
+let code0_ftb_mv = 1000 * w1_ftb
+let code0_read1_bl_us = 1e6 * r1_bl
+let code0_read1_dout_us = 1e6 * r1_dout
+let code0_read1_ok = r1_held gt half
+let code0_write0_us = 1e6 * w0_t
+let code0_write0_ok = w0_q lt half
+let code0_write0_vgnd_peak_mv = 1000 * w0_vgnd
+let code0_write0_vvdd_min_mv = 1000 * w0_vvdd_min
+let code0_write0_vvdd_peak_mv = 1000 * w0_vvdd_max
+let code0_read0_bl_max_mv = 1000 * r0_blmax
+let code0_read0_ok = r0_held lt half
+let code0_others_errors = 0
+let code0_others_errors = code0_others_errors + ((keep1 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep2 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep3 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep4 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep5 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep6 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep7 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep8 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep9 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep10 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep11 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep12 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep13 gt half) ne 1)
+let code0_others_errors = code0_others_errors + ((keep14 gt half) ne 0)
+let code0_others_errors = code0_others_errors + ((keep15 gt half) ne 1)
+echo code0_ftb_mv = $&code0_ftb_mv
+echo code0_write1_us = $&code0_write1_us
+echo code0_write1_ok = $&code0_write1_ok
+echo code0_write1_vgnd_peak_mv = $&code0_write1_vgnd_peak_mv
+echo code0_write1_vvdd_min_mv = $&code0_write1_vvdd_min_mv
+echo code0_write1_vvdd_peak_mv = $&code0_write1_vvdd_peak_mv
+echo code0_read1_bl_us = $&code0_read1_bl_us
+echo code0_read1_dout_us = $&code0_read1_dout_us
+echo code0_read1_ok = $&code0_read1_ok
+echo code0_write0_us = $&code0_write0_us
+echo code0_write0_ok = $&code0_write0_ok
+echo code0_write0_vgnd_peak_mv = $&code0_write0_vgnd_peak_mv
+echo code0_write0_vvdd_min_mv = $&code0_write0_vvdd_min_mv
+echo code0_write0_vvdd_peak_mv = $&code0_write0_vvdd_peak_mv
+echo code0_read0_bl_max_mv = $&code0_read0_bl_max_mv
+echo code0_read0_ok = $&code0_read0_ok
+echo code0_others_errors = $&code0_others_errors
 
-let supply = 2 * half
-let write1_us = 1e6 * w1_t
-let write1_ok = w1_q gt half
-let write1_vvdd_droop_mv = 1000 * (supply - w1_vvdd)
-let write1_vgnd_droop_mv = 1000 * w1_vgnd
-let read1_bl_us = 1e6 * r1_bl
-let read1_dout_us = 1e6 * r1_dout
-let read1_ok = r1_held gt half
-let write0_us = 1e6 * w0_t
-let write0_ok = w0_q lt half
-let write0_vvdd_droop_mv = 1000 * (supply - w0_vvdd)
-let write0_vgnd_droop_mv = 1000 * w0_vgnd
-let read0_bl_max_mv = 1000 * r0_blmax
-let read0_ok = r0_held lt half
-let others_errors = 0
-let others_errors = others_errors + ((keep1 gt half) ne 1)
-let others_errors = others_errors + ((keep2 gt half) ne 0)
-let others_errors = others_errors + ((keep3 gt half) ne 1)
-let others_errors = others_errors + ((keep4 gt half) ne 0)
-let others_errors = others_errors + ((keep5 gt half) ne 1)
-let others_errors = others_errors + ((keep6 gt half) ne 0)
-let others_errors = others_errors + ((keep7 gt half) ne 1)
-let others_errors = others_errors + ((keep8 gt half) ne 0)
-let others_errors = others_errors + ((keep9 gt half) ne 1)
-let others_errors = others_errors + ((keep10 gt half) ne 0)
-let others_errors = others_errors + ((keep11 gt half) ne 1)
-let others_errors = others_errors + ((keep12 gt half) ne 0)
-let others_errors = others_errors + ((keep13 gt half) ne 1)
-let others_errors = others_errors + ((keep14 gt half) ne 0)
-let others_errors = others_errors + ((keep15 gt half) ne 1)
-echo write1_us = $&write1_us
-echo write1_ok = $&write1_ok
-echo write1_vvdd_droop_mv = $&write1_vvdd_droop_mv
-echo write1_vgnd_droop_mv = $&write1_vgnd_droop_mv
-echo read1_bl_us = $&read1_bl_us
-echo read1_dout_us = $&read1_dout_us
-echo read1_ok = $&read1_ok
-echo write0_us = $&write0_us
-echo write0_ok = $&write0_ok
-echo write0_vvdd_droop_mv = $&write0_vvdd_droop_mv
-echo write0_vgnd_droop_mv = $&write0_vgnd_droop_mv
-echo read0_bl_max_mv = $&read0_bl_max_mv
-echo read0_ok = $&read0_ok
-echo others_errors = $&others_errors
+* code 1
+alterparam code0=1
+alterparam code1=0
+alterparam code2=0
+reset
+tran 10n 75u
+let half = v(vdd)[0] / 2
+set half = $&half
+let w1_t = -1e-6
+let w0_t = -1e-6
+let r1_bl = -1e-6
+let r1_dout = -1e-6
+meas tran w1_t trig v(wl0) val=$half rise=1 targ v(xcol.xcell0.qb) val=$half fall=1
+meas tran w1_q find v(xcol.xcell0.q) at=20u
+meas tran w1_vvdd_min min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_max max v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vgnd max v(xcol.vgnd) from=5u to=17.4u
+meas tran w1_ftb find v(ftb) at=17u
+meas tran r1_bl trig v(wlb0) val=$half fall=2 targ v(xio.sense) val=$half fall=1 td=24u
+meas tran r1_dout trig v(wlb0) val=$half fall=2 targ v(dout) val=$half rise=1 td=24u
+meas tran r1_held find v(dout) at=38u
+meas tran w0_t trig v(wl0) val=$half rise=2 targ v(xcol.xcell0.qb) val=$half rise=1 td=39u
+meas tran w0_q find v(xcol.xcell0.q) at=55u
+meas tran w0_vvdd_min min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_max max v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vgnd max v(xcol.vgnd) from=40u to=52.4u
+meas tran r0_blmax max v(bl) from=60.1u to=70.05u
+meas tran r0_held find v(dout) at=74u
+meas tran keep1 find v(xcol.xcell1.q) at=74u
+meas tran keep2 find v(xcol.xcell2.q) at=74u
+meas tran keep3 find v(xcol.xcell3.q) at=74u
+meas tran keep4 find v(xcol.xcell4.q) at=74u
+meas tran keep5 find v(xcol.xcell5.q) at=74u
+meas tran keep6 find v(xcol.xcell6.q) at=74u
+meas tran keep7 find v(xcol.xcell7.q) at=74u
+meas tran keep8 find v(xcol.xcell8.q) at=74u
+meas tran keep9 find v(xcol.xcell9.q) at=74u
+meas tran keep10 find v(xcol.xcell10.q) at=74u
+meas tran keep11 find v(xcol.xcell11.q) at=74u
+meas tran keep12 find v(xcol.xcell12.q) at=74u
+meas tran keep13 find v(xcol.xcell13.q) at=74u
+meas tran keep14 find v(xcol.xcell14.q) at=74u
+meas tran keep15 find v(xcol.xcell15.q) at=74u
+let code1_write1_us = 1e6 * w1_t
+let code1_write1_ok = w1_q gt half
+let code1_write1_vgnd_peak_mv = 1000 * w1_vgnd
+let code1_write1_vvdd_min_mv = 1000 * w1_vvdd_min
+let code1_write1_vvdd_peak_mv = 1000 * w1_vvdd_max
+let code1_ftb_mv = 1000 * w1_ftb
+let code1_read1_bl_us = 1e6 * r1_bl
+let code1_read1_dout_us = 1e6 * r1_dout
+let code1_read1_ok = r1_held gt half
+let code1_write0_us = 1e6 * w0_t
+let code1_write0_ok = w0_q lt half
+let code1_write0_vgnd_peak_mv = 1000 * w0_vgnd
+let code1_write0_vvdd_min_mv = 1000 * w0_vvdd_min
+let code1_write0_vvdd_peak_mv = 1000 * w0_vvdd_max
+let code1_read0_bl_max_mv = 1000 * r0_blmax
+let code1_read0_ok = r0_held lt half
+let code1_others_errors = 0
+let code1_others_errors = code1_others_errors + ((keep1 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep2 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep3 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep4 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep5 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep6 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep7 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep8 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep9 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep10 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep11 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep12 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep13 gt half) ne 1)
+let code1_others_errors = code1_others_errors + ((keep14 gt half) ne 0)
+let code1_others_errors = code1_others_errors + ((keep15 gt half) ne 1)
+echo code1_ftb_mv = $&code1_ftb_mv
+echo code1_write1_us = $&code1_write1_us
+echo code1_write1_ok = $&code1_write1_ok
+echo code1_write1_vgnd_peak_mv = $&code1_write1_vgnd_peak_mv
+echo code1_write1_vvdd_min_mv = $&code1_write1_vvdd_min_mv
+echo code1_write1_vvdd_peak_mv = $&code1_write1_vvdd_peak_mv
+echo code1_read1_bl_us = $&code1_read1_bl_us
+echo code1_read1_dout_us = $&code1_read1_dout_us
+echo code1_read1_ok = $&code1_read1_ok
+echo code1_write0_us = $&code1_write0_us
+echo code1_write0_ok = $&code1_write0_ok
+echo code1_write0_vgnd_peak_mv = $&code1_write0_vgnd_peak_mv
+echo code1_write0_vvdd_min_mv = $&code1_write0_vvdd_min_mv
+echo code1_write0_vvdd_peak_mv = $&code1_write0_vvdd_peak_mv
+echo code1_read0_bl_max_mv = $&code1_read0_bl_max_mv
+echo code1_read0_ok = $&code1_read0_ok
+echo code1_others_errors = $&code1_others_errors
+
+* code 2
+alterparam code0=0
+alterparam code1=1
+alterparam code2=0
+reset
+tran 10n 75u
+let half = v(vdd)[0] / 2
+set half = $&half
+let w1_t = -1e-6
+let w0_t = -1e-6
+let r1_bl = -1e-6
+let r1_dout = -1e-6
+meas tran w1_t trig v(wl0) val=$half rise=1 targ v(xcol.xcell0.qb) val=$half fall=1
+meas tran w1_q find v(xcol.xcell0.q) at=20u
+meas tran w1_vvdd_min min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_max max v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vgnd max v(xcol.vgnd) from=5u to=17.4u
+meas tran w1_ftb find v(ftb) at=17u
+meas tran r1_bl trig v(wlb0) val=$half fall=2 targ v(xio.sense) val=$half fall=1 td=24u
+meas tran r1_dout trig v(wlb0) val=$half fall=2 targ v(dout) val=$half rise=1 td=24u
+meas tran r1_held find v(dout) at=38u
+meas tran w0_t trig v(wl0) val=$half rise=2 targ v(xcol.xcell0.qb) val=$half rise=1 td=39u
+meas tran w0_q find v(xcol.xcell0.q) at=55u
+meas tran w0_vvdd_min min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_max max v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vgnd max v(xcol.vgnd) from=40u to=52.4u
+meas tran r0_blmax max v(bl) from=60.1u to=70.05u
+meas tran r0_held find v(dout) at=74u
+meas tran keep1 find v(xcol.xcell1.q) at=74u
+meas tran keep2 find v(xcol.xcell2.q) at=74u
+meas tran keep3 find v(xcol.xcell3.q) at=74u
+meas tran keep4 find v(xcol.xcell4.q) at=74u
+meas tran keep5 find v(xcol.xcell5.q) at=74u
+meas tran keep6 find v(xcol.xcell6.q) at=74u
+meas tran keep7 find v(xcol.xcell7.q) at=74u
+meas tran keep8 find v(xcol.xcell8.q) at=74u
+meas tran keep9 find v(xcol.xcell9.q) at=74u
+meas tran keep10 find v(xcol.xcell10.q) at=74u
+meas tran keep11 find v(xcol.xcell11.q) at=74u
+meas tran keep12 find v(xcol.xcell12.q) at=74u
+meas tran keep13 find v(xcol.xcell13.q) at=74u
+meas tran keep14 find v(xcol.xcell14.q) at=74u
+meas tran keep15 find v(xcol.xcell15.q) at=74u
+let code2_write1_us = 1e6 * w1_t
+let code2_write1_ok = w1_q gt half
+let code2_write1_vgnd_peak_mv = 1000 * w1_vgnd
+let code2_write1_vvdd_min_mv = 1000 * w1_vvdd_min
+let code2_write1_vvdd_peak_mv = 1000 * w1_vvdd_max
+let code2_ftb_mv = 1000 * w1_ftb
+let code2_read1_bl_us = 1e6 * r1_bl
+let code2_read1_dout_us = 1e6 * r1_dout
+let code2_read1_ok = r1_held gt half
+let code2_write0_us = 1e6 * w0_t
+let code2_write0_ok = w0_q lt half
+let code2_write0_vgnd_peak_mv = 1000 * w0_vgnd
+let code2_write0_vvdd_min_mv = 1000 * w0_vvdd_min
+let code2_write0_vvdd_peak_mv = 1000 * w0_vvdd_max
+let code2_read0_bl_max_mv = 1000 * r0_blmax
+let code2_read0_ok = r0_held lt half
+let code2_others_errors = 0
+let code2_others_errors = code2_others_errors + ((keep1 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep2 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep3 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep4 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep5 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep6 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep7 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep8 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep9 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep10 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep11 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep12 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep13 gt half) ne 1)
+let code2_others_errors = code2_others_errors + ((keep14 gt half) ne 0)
+let code2_others_errors = code2_others_errors + ((keep15 gt half) ne 1)
+echo code2_ftb_mv = $&code2_ftb_mv
+echo code2_write1_us = $&code2_write1_us
+echo code2_write1_ok = $&code2_write1_ok
+echo code2_write1_vgnd_peak_mv = $&code2_write1_vgnd_peak_mv
+echo code2_write1_vvdd_min_mv = $&code2_write1_vvdd_min_mv
+echo code2_write1_vvdd_peak_mv = $&code2_write1_vvdd_peak_mv
+echo code2_read1_bl_us = $&code2_read1_bl_us
+echo code2_read1_dout_us = $&code2_read1_dout_us
+echo code2_read1_ok = $&code2_read1_ok
+echo code2_write0_us = $&code2_write0_us
+echo code2_write0_ok = $&code2_write0_ok
+echo code2_write0_vgnd_peak_mv = $&code2_write0_vgnd_peak_mv
+echo code2_write0_vvdd_min_mv = $&code2_write0_vvdd_min_mv
+echo code2_write0_vvdd_peak_mv = $&code2_write0_vvdd_peak_mv
+echo code2_read0_bl_max_mv = $&code2_read0_bl_max_mv
+echo code2_read0_ok = $&code2_read0_ok
+echo code2_others_errors = $&code2_others_errors
+
+* code 3
+alterparam code0=1
+alterparam code1=1
+alterparam code2=0
+reset
+tran 10n 75u
+let half = v(vdd)[0] / 2
+set half = $&half
+let w1_t = -1e-6
+let w0_t = -1e-6
+let r1_bl = -1e-6
+let r1_dout = -1e-6
+meas tran w1_t trig v(wl0) val=$half rise=1 targ v(xcol.xcell0.qb) val=$half fall=1
+meas tran w1_q find v(xcol.xcell0.q) at=20u
+meas tran w1_vvdd_min min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_max max v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vgnd max v(xcol.vgnd) from=5u to=17.4u
+meas tran w1_ftb find v(ftb) at=17u
+meas tran r1_bl trig v(wlb0) val=$half fall=2 targ v(xio.sense) val=$half fall=1 td=24u
+meas tran r1_dout trig v(wlb0) val=$half fall=2 targ v(dout) val=$half rise=1 td=24u
+meas tran r1_held find v(dout) at=38u
+meas tran w0_t trig v(wl0) val=$half rise=2 targ v(xcol.xcell0.qb) val=$half rise=1 td=39u
+meas tran w0_q find v(xcol.xcell0.q) at=55u
+meas tran w0_vvdd_min min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_max max v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vgnd max v(xcol.vgnd) from=40u to=52.4u
+meas tran r0_blmax max v(bl) from=60.1u to=70.05u
+meas tran r0_held find v(dout) at=74u
+meas tran keep1 find v(xcol.xcell1.q) at=74u
+meas tran keep2 find v(xcol.xcell2.q) at=74u
+meas tran keep3 find v(xcol.xcell3.q) at=74u
+meas tran keep4 find v(xcol.xcell4.q) at=74u
+meas tran keep5 find v(xcol.xcell5.q) at=74u
+meas tran keep6 find v(xcol.xcell6.q) at=74u
+meas tran keep7 find v(xcol.xcell7.q) at=74u
+meas tran keep8 find v(xcol.xcell8.q) at=74u
+meas tran keep9 find v(xcol.xcell9.q) at=74u
+meas tran keep10 find v(xcol.xcell10.q) at=74u
+meas tran keep11 find v(xcol.xcell11.q) at=74u
+meas tran keep12 find v(xcol.xcell12.q) at=74u
+meas tran keep13 find v(xcol.xcell13.q) at=74u
+meas tran keep14 find v(xcol.xcell14.q) at=74u
+meas tran keep15 find v(xcol.xcell15.q) at=74u
+let code3_write1_us = 1e6 * w1_t
+let code3_write1_ok = w1_q gt half
+let code3_write1_vgnd_peak_mv = 1000 * w1_vgnd
+let code3_write1_vvdd_min_mv = 1000 * w1_vvdd_min
+let code3_write1_vvdd_peak_mv = 1000 * w1_vvdd_max
+let code3_ftb_mv = 1000 * w1_ftb
+let code3_read1_bl_us = 1e6 * r1_bl
+let code3_read1_dout_us = 1e6 * r1_dout
+let code3_read1_ok = r1_held gt half
+let code3_write0_us = 1e6 * w0_t
+let code3_write0_ok = w0_q lt half
+let code3_write0_vgnd_peak_mv = 1000 * w0_vgnd
+let code3_write0_vvdd_min_mv = 1000 * w0_vvdd_min
+let code3_write0_vvdd_peak_mv = 1000 * w0_vvdd_max
+let code3_read0_bl_max_mv = 1000 * r0_blmax
+let code3_read0_ok = r0_held lt half
+let code3_others_errors = 0
+let code3_others_errors = code3_others_errors + ((keep1 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep2 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep3 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep4 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep5 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep6 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep7 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep8 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep9 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep10 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep11 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep12 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep13 gt half) ne 1)
+let code3_others_errors = code3_others_errors + ((keep14 gt half) ne 0)
+let code3_others_errors = code3_others_errors + ((keep15 gt half) ne 1)
+echo code3_ftb_mv = $&code3_ftb_mv
+echo code3_write1_us = $&code3_write1_us
+echo code3_write1_ok = $&code3_write1_ok
+echo code3_write1_vgnd_peak_mv = $&code3_write1_vgnd_peak_mv
+echo code3_write1_vvdd_min_mv = $&code3_write1_vvdd_min_mv
+echo code3_write1_vvdd_peak_mv = $&code3_write1_vvdd_peak_mv
+echo code3_read1_bl_us = $&code3_read1_bl_us
+echo code3_read1_dout_us = $&code3_read1_dout_us
+echo code3_read1_ok = $&code3_read1_ok
+echo code3_write0_us = $&code3_write0_us
+echo code3_write0_ok = $&code3_write0_ok
+echo code3_write0_vgnd_peak_mv = $&code3_write0_vgnd_peak_mv
+echo code3_write0_vvdd_min_mv = $&code3_write0_vvdd_min_mv
+echo code3_write0_vvdd_peak_mv = $&code3_write0_vvdd_peak_mv
+echo code3_read0_bl_max_mv = $&code3_read0_bl_max_mv
+echo code3_read0_ok = $&code3_read0_ok
+echo code3_others_errors = $&code3_others_errors
+
+* code 4
+alterparam code0=0
+alterparam code1=0
+alterparam code2=1
+reset
+tran 10n 75u
+let half = v(vdd)[0] / 2
+set half = $&half
+let w1_t = -1e-6
+let w0_t = -1e-6
+let r1_bl = -1e-6
+let r1_dout = -1e-6
+meas tran w1_t trig v(wl0) val=$half rise=1 targ v(xcol.xcell0.qb) val=$half fall=1
+meas tran w1_q find v(xcol.xcell0.q) at=20u
+meas tran w1_vvdd_min min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_max max v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vgnd max v(xcol.vgnd) from=5u to=17.4u
+meas tran w1_ftb find v(ftb) at=17u
+meas tran r1_bl trig v(wlb0) val=$half fall=2 targ v(xio.sense) val=$half fall=1 td=24u
+meas tran r1_dout trig v(wlb0) val=$half fall=2 targ v(dout) val=$half rise=1 td=24u
+meas tran r1_held find v(dout) at=38u
+meas tran w0_t trig v(wl0) val=$half rise=2 targ v(xcol.xcell0.qb) val=$half rise=1 td=39u
+meas tran w0_q find v(xcol.xcell0.q) at=55u
+meas tran w0_vvdd_min min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_max max v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vgnd max v(xcol.vgnd) from=40u to=52.4u
+meas tran r0_blmax max v(bl) from=60.1u to=70.05u
+meas tran r0_held find v(dout) at=74u
+meas tran keep1 find v(xcol.xcell1.q) at=74u
+meas tran keep2 find v(xcol.xcell2.q) at=74u
+meas tran keep3 find v(xcol.xcell3.q) at=74u
+meas tran keep4 find v(xcol.xcell4.q) at=74u
+meas tran keep5 find v(xcol.xcell5.q) at=74u
+meas tran keep6 find v(xcol.xcell6.q) at=74u
+meas tran keep7 find v(xcol.xcell7.q) at=74u
+meas tran keep8 find v(xcol.xcell8.q) at=74u
+meas tran keep9 find v(xcol.xcell9.q) at=74u
+meas tran keep10 find v(xcol.xcell10.q) at=74u
+meas tran keep11 find v(xcol.xcell11.q) at=74u
+meas tran keep12 find v(xcol.xcell12.q) at=74u
+meas tran keep13 find v(xcol.xcell13.q) at=74u
+meas tran keep14 find v(xcol.xcell14.q) at=74u
+meas tran keep15 find v(xcol.xcell15.q) at=74u
+let code4_write1_us = 1e6 * w1_t
+let code4_write1_ok = w1_q gt half
+let code4_write1_vgnd_peak_mv = 1000 * w1_vgnd
+let code4_write1_vvdd_min_mv = 1000 * w1_vvdd_min
+let code4_write1_vvdd_peak_mv = 1000 * w1_vvdd_max
+let code4_ftb_mv = 1000 * w1_ftb
+let code4_read1_bl_us = 1e6 * r1_bl
+let code4_read1_dout_us = 1e6 * r1_dout
+let code4_read1_ok = r1_held gt half
+let code4_write0_us = 1e6 * w0_t
+let code4_write0_ok = w0_q lt half
+let code4_write0_vgnd_peak_mv = 1000 * w0_vgnd
+let code4_write0_vvdd_min_mv = 1000 * w0_vvdd_min
+let code4_write0_vvdd_peak_mv = 1000 * w0_vvdd_max
+let code4_read0_bl_max_mv = 1000 * r0_blmax
+let code4_read0_ok = r0_held lt half
+let code4_others_errors = 0
+let code4_others_errors = code4_others_errors + ((keep1 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep2 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep3 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep4 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep5 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep6 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep7 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep8 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep9 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep10 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep11 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep12 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep13 gt half) ne 1)
+let code4_others_errors = code4_others_errors + ((keep14 gt half) ne 0)
+let code4_others_errors = code4_others_errors + ((keep15 gt half) ne 1)
+echo code4_ftb_mv = $&code4_ftb_mv
+echo code4_write1_us = $&code4_write1_us
+echo code4_write1_ok = $&code4_write1_ok
+echo code4_write1_vgnd_peak_mv = $&code4_write1_vgnd_peak_mv
+echo code4_write1_vvdd_min_mv = $&code4_write1_vvdd_min_mv
+echo code4_write1_vvdd_peak_mv = $&code4_write1_vvdd_peak_mv
+echo code4_read1_bl_us = $&code4_read1_bl_us
+echo code4_read1_dout_us = $&code4_read1_dout_us
+echo code4_read1_ok = $&code4_read1_ok
+echo code4_write0_us = $&code4_write0_us
+echo code4_write0_ok = $&code4_write0_ok
+echo code4_write0_vgnd_peak_mv = $&code4_write0_vgnd_peak_mv
+echo code4_write0_vvdd_min_mv = $&code4_write0_vvdd_min_mv
+echo code4_write0_vvdd_peak_mv = $&code4_write0_vvdd_peak_mv
+echo code4_read0_bl_max_mv = $&code4_read0_bl_max_mv
+echo code4_read0_ok = $&code4_read0_ok
+echo code4_others_errors = $&code4_others_errors
+
+* code 5
+alterparam code0=1
+alterparam code1=0
+alterparam code2=1
+reset
+tran 10n 75u
+let half = v(vdd)[0] / 2
+set half = $&half
+let w1_t = -1e-6
+let w0_t = -1e-6
+let r1_bl = -1e-6
+let r1_dout = -1e-6
+meas tran w1_t trig v(wl0) val=$half rise=1 targ v(xcol.xcell0.qb) val=$half fall=1
+meas tran w1_q find v(xcol.xcell0.q) at=20u
+meas tran w1_vvdd_min min v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vvdd_max max v(xcol.vvdd) from=5u to=17.4u
+meas tran w1_vgnd max v(xcol.vgnd) from=5u to=17.4u
+meas tran w1_ftb find v(ftb) at=17u
+meas tran r1_bl trig v(wlb0) val=$half fall=2 targ v(xio.sense) val=$half fall=1 td=24u
+meas tran r1_dout trig v(wlb0) val=$half fall=2 targ v(dout) val=$half rise=1 td=24u
+meas tran r1_held find v(dout) at=38u
+meas tran w0_t trig v(wl0) val=$half rise=2 targ v(xcol.xcell0.qb) val=$half rise=1 td=39u
+meas tran w0_q find v(xcol.xcell0.q) at=55u
+meas tran w0_vvdd_min min v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vvdd_max max v(xcol.vvdd) from=40u to=52.4u
+meas tran w0_vgnd max v(xcol.vgnd) from=40u to=52.4u
+meas tran r0_blmax max v(bl) from=60.1u to=70.05u
+meas tran r0_held find v(dout) at=74u
+meas tran keep1 find v(xcol.xcell1.q) at=74u
+meas tran keep2 find v(xcol.xcell2.q) at=74u
+meas tran keep3 find v(xcol.xcell3.q) at=74u
+meas tran keep4 find v(xcol.xcell4.q) at=74u
+meas tran keep5 find v(xcol.xcell5.q) at=74u
+meas tran keep6 find v(xcol.xcell6.q) at=74u
+meas tran keep7 find v(xcol.xcell7.q) at=74u
+meas tran keep8 find v(xcol.xcell8.q) at=74u
+meas tran keep9 find v(xcol.xcell9.q) at=74u
+meas tran keep10 find v(xcol.xcell10.q) at=74u
+meas tran keep11 find v(xcol.xcell11.q) at=74u
+meas tran keep12 find v(xcol.xcell12.q) at=74u
+meas tran keep13 find v(xcol.xcell13.q) at=74u
+meas tran keep14 find v(xcol.xcell14.q) at=74u
+meas tran keep15 find v(xcol.xcell15.q) at=74u
+let code5_write1_us = 1e6 * w1_t
+let code5_write1_ok = w1_q gt half
+let code5_write1_vgnd_peak_mv = 1000 * w1_vgnd
+let code5_write1_vvdd_min_mv = 1000 * w1_vvdd_min
+let code5_write1_vvdd_peak_mv = 1000 * w1_vvdd_max
+let code5_ftb_mv = 1000 * w1_ftb
+let code5_read1_bl_us = 1e6 * r1_bl
+let code5_read1_dout_us = 1e6 * r1_dout
+let code5_read1_ok = r1_held gt half
+let code5_write0_us = 1e6 * w0_t
+let code5_write0_ok = w0_q lt half
+let code5_write0_vgnd_peak_mv = 1000 * w0_vgnd
+let code5_write0_vvdd_min_mv = 1000 * w0_vvdd_min
+let code5_write0_vvdd_peak_mv = 1000 * w0_vvdd_max
+let code5_read0_bl_max_mv = 1000 * r0_blmax
+let code5_read0_ok = r0_held lt half
+let code5_others_errors = 0
+let code5_others_errors = code5_others_errors + ((keep1 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep2 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep3 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep4 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep5 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep6 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep7 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep8 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep9 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep10 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep11 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep12 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep13 gt half) ne 1)
+let code5_others_errors = code5_others_errors + ((keep14 gt half) ne 0)
+let code5_others_errors = code5_others_errors + ((keep15 gt half) ne 1)
+echo code5_ftb_mv = $&code5_ftb_mv
+echo code5_write1_us = $&code5_write1_us
+echo code5_write1_ok = $&code5_write1_ok
+echo code5_write1_vgnd_peak_mv = $&code5_write1_vgnd_peak_mv
+echo code5_write1_vvdd_min_mv = $&code5_write1_vvdd_min_mv
+echo code5_write1_vvdd_peak_mv = $&code5_write1_vvdd_peak_mv
+echo code5_read1_bl_us = $&code5_read1_bl_us
+echo code5_read1_dout_us = $&code5_read1_dout_us
+echo code5_read1_ok = $&code5_read1_ok
+echo code5_write0_us = $&code5_write0_us
+echo code5_write0_ok = $&code5_write0_ok
+echo code5_write0_vgnd_peak_mv = $&code5_write0_vgnd_peak_mv
+echo code5_write0_vvdd_min_mv = $&code5_write0_vvdd_min_mv
+echo code5_write0_vvdd_peak_mv = $&code5_write0_vvdd_peak_mv
+echo code5_read0_bl_max_mv = $&code5_read0_bl_max_mv
+echo code5_read0_ok = $&code5_read0_ok
+echo code5_others_errors = $&code5_others_errors
+
 .endc
 .end

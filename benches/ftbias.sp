@@ -3,46 +3,55 @@ ftbias: footer bias level per code at the pulse end and its settling time
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* well bias
+xwell vnwp vdd vss haisram6_wellbias
+
 * code k in slot k, a write pulse from 2 us to 6 us of each slot
 vc0 c0s 0 pwl(0.000u 0 10.000u 0 10.005u {vdd} 20.000u {vdd} 20.005u 0 30.000u 0 30.005u {vdd} 40.000u {vdd} 40.005u 0 50.000u 0 50.005u {vdd} 60.000u {vdd} 60.005u 0 70.000u 0 70.005u {vdd})
 rc0 c0s c0 1k
-vc0b c0bs 0 pwl(0.000u {vdd} 10.000u {vdd} 10.005u 0 20.000u 0 20.005u {vdd} 30.000u {vdd} 30.005u 0 40.000u 0 40.005u {vdd} 50.000u {vdd} 50.005u 0 60.000u 0 60.005u {vdd} 70.000u {vdd} 70.005u 0)
-rc0b c0bs c0b 1k
+vcb0 cb0s 0 pwl(0.000u {vdd} 10.000u {vdd} 10.005u 0 20.000u 0 20.005u {vdd} 30.000u {vdd} 30.005u 0 40.000u 0 40.005u {vdd} 50.000u {vdd} 50.005u 0 60.000u 0 60.005u {vdd} 70.000u {vdd} 70.005u 0)
+rcb0 cb0s cb0 1k
 vc1 c1s 0 pwl(0.000u 0 20.000u 0 20.005u {vdd} 40.000u {vdd} 40.005u 0 60.000u 0 60.005u {vdd})
 rc1 c1s c1 1k
-vc1b c1bs 0 pwl(0.000u {vdd} 20.000u {vdd} 20.005u 0 40.000u 0 40.005u {vdd} 60.000u {vdd} 60.005u 0)
-rc1b c1bs c1b 1k
+vcb1 cb1s 0 pwl(0.000u {vdd} 20.000u {vdd} 20.005u 0 40.000u 0 40.005u {vdd} 60.000u {vdd} 60.005u 0)
+rcb1 cb1s cb1 1k
 vc2 c2s 0 pwl(0.000u 0 40.000u 0 40.005u {vdd})
 rc2 c2s c2 1k
-vc2b c2bs 0 pwl(0.000u {vdd} 40.000u {vdd} 40.005u 0)
-rc2b c2bs c2b 1k
-vwrp wrps 0 pulse(0 {vdd} 2u {tr} {tr} {pulse} {slot})
+vcb2 cb2s 0 pwl(0.000u {vdd} 40.000u {vdd} 40.005u 0)
+rcb2 cb2s cb2 1k
+vwrp wrps 0 pulse(0 {vdd} 2u {tr} {tr} {pulse} {slot} 8)
 rwrp wrps wrp 1k
-vwrpb wrpbs 0 pulse({vdd} 0 2u {tr} {tr} {pulse} {slot})
+vwrpb wrpbs 0 pulse({vdd} 0 2u {tr} {tr} {pulse} {slot} 8)
 rwrpb wrpbs wrpb 1k
 
-xbias c0 c1 c2 c0b c1b c2b wrp wrpb ftb vdd vss haisram6_ftbias
+* hold from 82 us, after the last write pulse
+vhld hlds 0 pwl(0 0 82u 0 82.005u {vdd})
+rhld hlds hld 1k
+vhldb hldbs 0 pwl(0 {vdd} 82u {vdd} 82.005u 0)
+rhldb hldbs hldb 1k
 
-* 16 narrow footer gates and the wire across the columns
-xfoot0 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot1 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot2 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot3 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot4 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot5 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot6 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot7 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot8 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot9 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot10 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot11 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot12 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot13 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot14 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfoot15 vss ftb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb hld hldb ftb vnwp vdd vss haisram6_ftbias
+
+* 16 narrow footer gates, each in its well on vgnd, and the wire across the columns
+xfoot0 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot1 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot2 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot3 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot4 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot5 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot6 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot7 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot8 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot9 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot10 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot11 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot12 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot13 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot14 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfoot15 vss ftb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwftb ftb vss 20f
 
-.tran 10n 80u
+.tran 10n 100u
 .save v(vdd) v(ftb) i(vdd)
 .control
 set num_threads=1
@@ -104,12 +113,18 @@ let settle7_us = ts7*1e6 - 72.000
 echo "settle7_us = $&settle7_us"
 let settle_us = max(max(max(settle1_us, settle2_us), max(settle3_us, settle4_us)), max(settle5_us, max(settle6_us, settle7_us)))
 echo "settle_us = $&settle_us"
-meas tran vmax max v(ftb)
+meas tran vmax max v(ftb) to=80u
 let ftb_max_mv = vmax*1000
 echo "ftb_max_mv = $&ftb_max_mv"
 meas tran istr find i(vdd) at=55.9u
 let string_na = -istr*1e9
 echo "string_code5_na = $&string_na"
+meas tran vhold find v(ftb) at=99u
+let ftb_hold_mv = vhold*1000
+echo "ftb_hold_mv = $&ftb_hold_mv"
+meas tran ihold find i(vdd) at=99u
+let hold_na = -ihold*1e9
+echo "hold_na = $&hold_na"
 
 .endc
 .end

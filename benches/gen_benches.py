@@ -10,13 +10,14 @@ SETUP = 1e-6
 ROWS = 16
 BITS = 16
 DEFAULT_CODE = 2
-# enough for a pass at code 0 or 1; a search that needs longer shows as errors
-SEARCH_CYCLES = 12
+# a pass at code 1 ends the search on its 16th edge; a search that needs longer shows as errors
+SEARCH_CYCLES = 17
 HOLD_RELEASE = 15e-6
 # hold runs: the rails settle within 10 ms at slow and fast but move 1.8 mV/ms after 50 ms at sf;
 # the slope is taken over the last span
 HOLD_STOP = 0.5
 HOLD_SPAN = 50e-3
+HOLD_GMIN = 1e-15
 
 
 def checkerboard(row):
@@ -112,7 +113,8 @@ def stated_state(hold=False):
         levels[f"xtop.wlb{row}"] = 1
         levels[f"xtop.xdec.wlx{row}"] = 1
         levels[f"xtop.wl{row}"] = 0
-    for node, level in (("rwlb", 1), ("rwlx", 1), ("rwl", 0), ("pulx", 1), ("done", 0)):
+    for node, level in (("rwlb", 1), ("rwlx", 1), ("rwl", 0), ("pulx", 1), ("done", 0), ("wrq", 0), ("wrqb", 1),
+                        ("wvvdd", 1), ("wvgnd", 0), ("wbl", 0)):
         levels[f"xtop.xtiming.{node}"] = level
     for node, level in (("pul", 1), ("pdis", 1), ("len", 1), ("lenb", 0), ("wrp", 0), ("wrpb", 1), ("wde", 0),
                         ("wdeb", 1), ("rde", 0), ("rdeb", 1), ("hld", int(hold)), ("hldb", 1 - int(hold))):
@@ -323,10 +325,16 @@ def standby_deck(stem, hold):
     hold_run(deck, stem, body)
 
 
+def hold_gmin(deck, body):
+    # ngspice's default gmin of 1 pS across every junction outweighs a column's leakage at 0 C
+    deck.control.append(f'echo "gmin_s = {HOLD_GMIN:g}"')
+    return body + ["", f".option gmin={HOLD_GMIN:g}"]
+
+
 def hold_run(deck, stem, body):
     # the operating point in hold ran past 8 minutes at every corner, so the rails settle in a transient
     # from the stated state instead, and the figures count only once the rail slope is small
-    deck.write(stem, body, HOLD_STOP, step="1u", largest="10m", start="uic")
+    deck.write(stem, hold_gmin(deck, body), HOLD_STOP, step="1u", largest="10m", start="uic")
 
 
 def retention_deck():
@@ -354,7 +362,8 @@ def hold_ratio_deck():
                  f"vs{copy}_hld s{copy}_hld 0 {{{hold}*vdd}}", f"rs{copy}_hld s{copy}_hld {copy}hld 1k",
                  f"vs{copy}_hldb s{copy}_hldb 0 {{{1 - hold}*vdd}}", f"rs{copy}_hldb s{copy}_hldb {copy}hldb 1k",
                  f"vs{copy}_wrpb s{copy}_wrpb 0 {{vdd}}", f"rs{copy}_wrpb s{copy}_wrpb {copy}wrpb 1k",
-                 f"rs{copy}_wrp {copy}wrp 0 1k", f"rs{copy}_ftb {copy}ftb 0 1k",
+                 f"rs{copy}_wrp {copy}wrp 0 1k", f"rs{copy}_ftb s{copy}_hld {copy}ftb 1k",
+                 f"v{copy}well {copy}welldd 0 {{vdd}}", f"x{copy}well {copy}vnwp {copy}welldd 0 haisram6_wellbias",
                  f"vs{copy}_wlb s{copy}_wlb 0 {{vdd}}"]
         for row in range(ROWS):
             lines.append(f"rs{copy}_wl{row} {copy}wl{row} 0 1k")
@@ -363,7 +372,7 @@ def hold_ratio_deck():
             lines.append(f"rs{copy}_bl{bit} {copy}bl{bit} 0 1k")
         ports = [f"{copy}bl{bit}" for bit in range(BITS)] + [f"{copy}wl{row}" for row in range(ROWS)]
         ports += [f"{copy}wlb{row}" for row in range(ROWS)]
-        ports += [f"{copy}{name}" for name in ("wrp", "wrpb", "hld", "hldb", "ftb", "vdd")] + ["0"]
+        ports += [f"{copy}{name}" for name in ("wrp", "wrpb", "hld", "hldb", "ftb", "vnwp", "vdd")] + ["0"]
         lines.append(f"x{copy}arr {' '.join(ports)} haisram6_array")
         for row in range(ROWS):
             for bit in range(BITS):
@@ -374,7 +383,7 @@ def hold_ratio_deck():
         body += lines + [""]
     deck.control += ["let ratio = ia / ih", 'echo "ratio = $&ratio"']
     deck.saves.update({"avdd", "hvdd"})
-    deck.write("hold_ratio", body, stop, step="20u", largest="20u")
+    deck.write("hold_ratio", hold_gmin(deck, body), stop, step="20u", largest="20u")
     with open(os.path.join(HERE, "hold_ratio.sp")) as handle:
         text = handle.read().replace(" i(vdd)\n", " i(vhdd) i(vadd)\n")
     with open(os.path.join(HERE, "hold_ratio.sp"), "w") as handle:

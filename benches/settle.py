@@ -36,9 +36,12 @@ def read_table(path):
         for column, value in zip(columns, values):
             column.append(value)
     time = columns[0]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise DataError(f"{path} time does not increase")
-    return time, dict(zip(names[1:], columns[1:]))
+    # wrdata prints six digits, so two close time points can print alike; the later one is kept
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    columns = [[column[index] for index in keep] for column in columns]
+    return columns[0], dict(zip(names[1:], columns[1:]))
 
 
 def crossings(time, values, level, rising):
@@ -103,9 +106,12 @@ def main(argv=None):
         if args.clock not in signals:
             raise DataError(f"no clock column {args.clock}")
         clock = signals.pop(args.clock)
-        vdd = max(clock)
-        if vdd <= 0:
+        # the clock rings past vdd at its edges, so its high level is the median of its upper half
+        top = max(clock)
+        if top <= 0:
             raise DataError("the clock never rises")
+        high = sorted(value for value in clock if value > top / 2)
+        vdd = high[len(high) // 2]
         rising = crossings(time, clock, vdd / 2, True)
         falling = crossings(time, clock, vdd / 2, False)
         if len(rising) < args.skip + 2:
@@ -133,7 +139,7 @@ def main(argv=None):
     if worst["falling"][1] is not None:
         delay, name, edge = worst["falling"]
         print(f"slowest latch output after a falling edge: {name}, edge at {edge * 1e6:.3f} us")
-        print(f"latch_us = {delay * 1e6:.4g}")
+        print(f"latch_settle_us = {delay * 1e6:.4g}")
     return 0
 
 

@@ -24,9 +24,9 @@ SLOTS = int(os.environ.get("TRIM_SLOTS", "5"))
 # gate and wire load of the 15 columns that the slice leaves out
 OTHER_COLUMNS_WORDLINE = "15f"
 OTHER_COLUMNS_FOOTER = "20f"
-# input capacitance of the kit's nand3_2 and nand4_2 at tt (Liberty, in fF), for the row drivers that the
+# input capacitance of the kit's nand3_4 and nand4_4 at tt (Liberty, in fF), for the row drivers that the
 # slice leaves out; the Liberty figures are taken at 1.8 V, which overstates the load at 0.55 V
-DRIVER_INPUT_FF = {"clk": 4.340 + 4.294, "pul": 4.468 + 4.379, "wq": 4.438}
+DRIVER_INPUT_FF = {"clk": 8.663 + 8.459, "pul": 8.587 + 8.472, "wq": 8.739}
 
 
 def kit_cell(name):
@@ -94,17 +94,19 @@ def slice_lines(driven):
     latched += [("din0", "dq0", "dqb0"), ("we", "wq", "wqb")]
     latched += [(f"ft{bit}", f"c{bit}", f"cb{bit}") for bit in range(3)]
     lines += ["vs_own s_own 0 0", "rs_own s_own own 1k", "vs_trim_start s_trim_start 0 {vdd}",
-              "rs_trim_start s_trim_start trim_start 1k", "xsel own trim_start sel selb vdd 0 haisram6_inselect"]
+              "rs_trim_start s_trim_start trim_start 1k", "xsel own trim_start sel selb vnwp vdd 0 haisram6_inselect"]
     for pin, true, complement in latched:
-        lines.append(f"xl_{pin} {pin} 0 sel selb len lenb {true} {complement} vdd 0 haisram6_inlatch")
+        lines.append(f"xl_{pin} {pin} 0 sel selb len lenb {true} {complement} vnwp vdd 0 haisram6_inlatch")
     rows = range(ROWS)
     wordlines = " ".join(f"wl{row}" for row in rows) + " " + " ".join(f"wlb{row}" for row in rows)
-    lines += ["xtiming clk wq hold_en pd0 pd1 pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vdd 0 haisram6_timing",
-              f"xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul {wordlines} vdd 0 haisram6_decoder_slice",
-              "xftbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb ftb vdd 0 haisram6_ftbias",
-              f"xcol bl {wordlines} wrp wrpb hld hldb ftb vdd 0 haisram6_column",
-              "xio bl dq0 dqb0 pdis wde wdeb rde rdeb dout vdd 0 haisram6_colio",
-              "xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1",
+    lines += ["xwell vnwp vdd 0 haisram6_wellbias",
+              "xtiming clk wq hold_en pd0 pd1 ftb pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vnwp vdd 0 "
+              "haisram6_timing",
+              f"xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul {wordlines} vnwp vdd 0 haisram6_decoder_slice",
+              "xftbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb hld hldb ftb vnwp vdd 0 haisram6_ftbias",
+              f"xcol bl {wordlines} wrp wrpb hld hldb ftb vnwp vdd 0 haisram6_column",
+              "xio bl dq0 dqb0 pdis wde wdeb rde rdeb dout vnwp vdd 0 haisram6_colio",
+              "xload dout 0 0 vnwp vdd doutb sky130_fd_sc_hd__inv_1",
               f"cwftb ftb 0 {OTHER_COLUMNS_FOOTER}"]
     for row in rows:
         lines += [f"cwwl{row} wl{row} 0 {OTHER_COLUMNS_WORDLINE}", f"cwwlb{row} wlb{row} 0 {OTHER_COLUMNS_WORDLINE}"]

@@ -1,32 +1,40 @@
-.subckt haisram6_rails vvdd vgnd wrp wrpb hld hldb ftb vdd vss
+.subckt haisram6_rails vvdd vgnd wrp wrpb hld hldb ftb vnwp vdd vss
 
-* wide header, a diode in hold
-* w against the column's pmos leakage sets the hold droop of vvdd
-xhead vvdd hgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* wide header
+* l 0.18 like the cell pull-ups, so its diode current in hold tracks their leakage
+* w 20 against 16 pull-ups of 1.5 um sets the hold droop of vvdd near 90 mV
+xhead vvdd hgate vdd vnwp sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * header gate: vss, vdd in a write, vvdd in hold
-* nmos stack at l 0.5, the stronger nmos at the slow corner
-xhup hgate wrpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhup hgate wrpb vdd vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhdn1 hgate wrpb hmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhdn2 hmid hldb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhdio hgate hldb vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdio hgate hldb vvdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wide footer, a diode in hold
-* w against the column's leakage sets the hold rise of vgnd
-* its gate is about 100 fF, which sets the switch sizes below
-xfoot vgnd fgate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* vvdd hold diode
+* lvt, because its source sits 0.45 V above the substrate and a regular nmos gave no share at sf
+xhhold vdd hld vvdd vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* wide footer
+* minimum width, because at sf the cells' nmos leakage alone set a droop under 50 mV with more
+xfoot vgnd fgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * footer gate: vdd, vss in a write, vgnd in hold
-* l 0.5 is the stronger nmos at the slow corner, w 4 turns the footer off within 0.5 us there
-xfdn fgate wrp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* stacked so it never fights the hold switch
-xfup1 fgate wrp fmid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfup2 fmid hld vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xfdn fgate wrp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l 0.25, because at l 0.15 the off stack leaked nanoamperes into vgnd through the hold switch at 70 C
+xfup1 fgate wrp fmid vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfup2 fmid hld vdd vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfdio fgate hld vgnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* narrow pair, the only rail path during a write pulse
-* l 0.5 like the tg nmos, so the droop on writes of 0 tracks it
-xnhead vdd vdd vvdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* l 0.15 like the tg pmos, so the droop on writes of 1 tracks it
-xpfoot vss ftb vgnd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vgnd hold diode
+* in the narrow footer's well on vgnd
+* w 70 carries the pull-up leakage that dominates at 70 C and at the slow corner
+xfhold vss hldb vgnd vgnd sky130_fd_pr__pfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58
+
+* narrow pair, the only rail path during a write pulse, off in hold
+* lvt so it sources the contention current with its source far above the substrate
+* w 4 for the write of 0 at fs, where a 1 um header let vvdd droop 336 mV
+xnhead vdd hldb vvdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* own n-well on vgnd, so no body effect holds it off
+xpfoot vss ftb vgnd vgnd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends haisram6_rails

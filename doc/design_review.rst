@@ -196,3 +196,93 @@ hand calculation. Where a block simulation already answers a case, the row says 
      - sound
      - None.
      - The Icarus bench of the search.
+
+Second review of the plan
+-------------------------
+
+The first cut of every block ran at the typical corner and failed at the cold corners. The plan was revised
+for the measured causes, and the revised plan was read again against the specification to break it. The
+findings and the fixes that the design carries are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Kit cells at 0 C: a rising kit output takes 8.6 us into one gate at ss, and no kit flip-flop or latch
+       captures within 15 us at ss or sf, so the decoder misses the low phase and the search never ends.
+     - critical
+     - Every n-well sits on vnwp, which haisram6_wellbias holds about 0.3 V below VDD at the cold corners.
+       The search's registers are built from kit NAND gates by a techmap in the synthesis script.
+     - Row function at every corner, trim_settle at slow, trim_settle_sf, the well bias bench, and
+       ``benches/trim_register.sp`` for a lone register at ss and sf.
+   * - 22
+     - The narrow pair is cut off by its body effect at 0 C, so virGND floats on the contention charge and
+       ftb loses control of the write droop.
+     - critical
+     - The narrow PMOS footer sits in its own n-well on virGND, and the narrow NMOS header is an
+       nfet_01v8_lvt.
+     - Row trimmed_write at every corner; ``benches/column_write.sp`` prints the virGND peak for each code.
+   * - 23
+     - ngspice's gmin of 1 pS across every junction outweighs the column's leakage at 0 C, so the cold hold
+       droops are partly the simulator's.
+     - major
+     - The hold benches set gmin to 1e-15 S and print it (gmin_s).
+     - Rows hold_droop_vdd, hold_droop_gnd and hold_snm at every corner.
+   * - 24
+     - A write pulse ended by a read replica is too short at pd = 0 for a write of 1 at tt, and at pd = 3 the
+       rails drift until other cells flip.
+     - major
+     - Writes end on a write replica, a copy of a column with its own rails and the same ftb, written with the
+       inverse of its stored bit on every write, once wl is up. pd sets the read pulse alone.
+     - ``benches/periph_timing.sp`` prints the written cell's flip, the replica's flip and the margin; rows
+       function and trimmed_write at every corner.
+   * - 25
+     - The whole macro at slow never reached its transient from an operating point.
+     - major
+     - Whole-macro benches start from a stated state with ``uic``.
+     - Row function at slow within its time limit.
+   * - 26
+     - One narrow pair for writes and hold: strong enough for the write it holds virVDD within 15 mV in
+       hold, and sized for hold it lets virVDD collapse in a write.
+     - critical
+     - The narrow pair is off in hold (header gate on hldb, ftb at VDD). Each rail in hold is carried by the
+       weakened wide device and a small hold diode of the other type.
+     - Rows hold_droop_vdd, hold_droop_gnd, hold_current_ratio and trimmed_write.
+   * - 27
+     - The read is too slow at slow, and a lower sense trip point would read 1 where 15 leaking cells hold a
+       read-0 bitline at fs.
+     - critical
+     - The sense keeps its trip point, and the read current comes from the cell on the forward-biased well.
+     - Rows read_access, read_access_sf and function at fs.
+   * - 28
+     - Replicas in a biased well beside an unbiased array end reads early.
+     - major
+     - The replicas share the array's vnwp, and the timing bench prints the ratio of the replica's crossing
+       time to a real bitline's for every pd.
+     - ``benches/periph_timing.sp`` (replica_ratio_pd0 to replica_ratio_pd3) at slow and sf; rows function
+       and read_access.
+   * - 29
+     - A NAND register's clk-to-q of up to 10 us at ss leaves no room for two logic levels in 15.25 us.
+     - major
+     - One kit gate without series PMOS between registers, larger decisions pipelined over more cycles; the
+       input latches get their own figure from the falling edge.
+     - Rows trim_settle and trim_settle_sf.
+   * - 30
+     - Every mismatch sample is a run, so 80 trim runs and 150 hold_snm runs exceed the CPU budget.
+     - major
+     - hold_snm is a DC deck, the trim search stops at its first pass, and the sum of runs is recorded.
+     - ``doc/bench_times.rst`` and the CI log.
+   * - 31
+     - Switching the wide header's gate at the start of the pulse couples charge into virVDD, which rose to
+       about 0.67 V and boosted the written cell.
+     - major
+     - The wide header turns off without lifting virVDD, and the write driver sits on vnwp and is sized for
+       the slow corner.
+     - ``benches/column_write.sp`` prints the virVDD peak and the time to the flip at every corner; row
+       trimmed_write.

@@ -10,7 +10,7 @@ TRIM_GATE_FLAGS = -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 # synthesis and transistor netlist
 # yosys-abc writes its scratch files under TMPDIR
-build/haisram6_trim.v: $(TRIM_RTL) scripts/synth_trim.tcl
+build/haisram6_trim.v: $(TRIM_RTL) scripts/synth_trim.tcl scripts/trim_register_map.v
 	mkdir -p build
 	TMPDIR=/tmp $(YOSYS) -q -l build/synth_trim.log -c scripts/synth_trim.tcl
 

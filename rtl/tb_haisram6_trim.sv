@@ -113,6 +113,11 @@ module tb_haisram6_trim;
         end
     endtask
 
+    // a decision needs the compare pipeline, so the search ends 11 cycles after the start of the passing code
+    function automatic int expected_cycles(input int first_pass);
+        return first_pass > 5 ? 36 : 5 * first_pass + 11;
+    endfunction
+
     function automatic logic [2:0] expected_code(input int first_pass);
         if (first_pass > 5)
             return 3'd7;
@@ -132,7 +137,9 @@ module tb_haisram6_trim;
             check($sformatf("threshold %0d done", first_pass), trim_done === 1'b1);
             check($sformatf("threshold %0d code %0d", first_pass, trim_code),
                   trim_code === expected_code(first_pass));
-            check($sformatf("threshold %0d within 32 cycles (%0d)", first_pass, cycles), cycles <= 32);
+            check($sformatf("threshold %0d in %0d cycles (%0d)", first_pass, expected_cycles(first_pass), cycles),
+                  cycles == expected_cycles(first_pass));
+            $display("threshold %0d: %0d cycles", first_pass, cycles);
             check("pins own after search", own === 1'b0);
             edges(40);
             check("trim_done held", trim_done === 1'b1);
@@ -174,8 +181,25 @@ module tb_haisram6_trim;
         check("second search code", trim_code === 3'd5 && trim_done === 1'b1 && own === 1'b0);
 
         // trim_start held low across many edges with no clear
-        edges(10);
-        check("idle after done", own === 1'b0 && we === 1'b0);
+        repeat (40) begin
+            edges(1);
+            check("idle after done", own === 1'b0 && we === 1'b0 && trim_done === 1'b1);
+        end
+
+        // trim_start raised mid-search, in every step of a code
+        for (int offset = 0; offset < 5; offset++) begin
+            threshold = 2;
+            clear();
+            trim_start = 1'b0;
+            edges(8 + offset);
+            trim_start = 1'b1;
+            edges(1);
+            check($sformatf("abort at cycle %0d", 8 + offset), own === 1'b0 && trim_done === 1'b0
+                  && trim_code === 3'd2);
+            run_search(40, cycles);
+            check($sformatf("search after abort at cycle %0d", 8 + offset),
+                  trim_code === 3'd3 && trim_done === 1'b1 && cycles == expected_cycles(2));
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
@@ -210,28 +234,43 @@ module tb_haisram6_trim_reset;
     endfunction
 
     // the gate-level netlist has no registers by these names, so it starts from x alone
+`define SCRAMBLE(register) dut.register.q = $random(s);
     task automatic scramble(input int seed);
 `ifndef GATE_LEVEL
         int s;
         s = seed;
-        dut.armed          = $random(s);
-        dut.step           = $random(s);
-        dut.tested         = $random(s);
-        dut.pattern_fail   = $random(s);
-        dut.inverse_pass   = $random(s);
-        dut.pattern_ok     = $random(s);
-        dut.final_decision = $random(s);
-        dut.own            = $random(s);
-        dut.we             = $random(s);
-        dut.din            = $random(s);
-        dut.code           = $random(s);
-        dut.trim_done      = $random(s);
-        dut.trim_code      = $random(s);
+        `SCRAMBLE(r_armed) `SCRAMBLE(r_armed_late) `SCRAMBLE(r_own) `SCRAMBLE(r_step0) `SCRAMBLE(r_lead)
+        `SCRAMBLE(ring[1].r_step) `SCRAMBLE(ring[2].r_step) `SCRAMBLE(ring[3].r_step) `SCRAMBLE(ring[4].r_step)
+        `SCRAMBLE(r_tested0) `SCRAMBLE(r_tested6)
+        `SCRAMBLE(count[1].r_tested) `SCRAMBLE(count[2].r_tested) `SCRAMBLE(count[3].r_tested)
+        `SCRAMBLE(count[4].r_tested) `SCRAMBLE(count[5].r_tested)
+        `SCRAMBLE(r_code_bit0) `SCRAMBLE(r_code_bit1) `SCRAMBLE(r_code_bit2)
+        `SCRAMBLE(r_we) `SCRAMBLE(r_code0) `SCRAMBLE(r_code1) `SCRAMBLE(r_code2)
+        `SCRAMBLE(data[0].r_din) `SCRAMBLE(data[1].r_din) `SCRAMBLE(data[2].r_din) `SCRAMBLE(data[3].r_din)
+        `SCRAMBLE(data[4].r_din) `SCRAMBLE(data[5].r_din) `SCRAMBLE(data[6].r_din) `SCRAMBLE(data[7].r_din)
+        `SCRAMBLE(data[8].r_din) `SCRAMBLE(data[9].r_din) `SCRAMBLE(data[10].r_din) `SCRAMBLE(data[11].r_din)
+        `SCRAMBLE(data[12].r_din) `SCRAMBLE(data[13].r_din) `SCRAMBLE(data[14].r_din) `SCRAMBLE(data[15].r_din)
+        `SCRAMBLE(capture[0].r_sample) `SCRAMBLE(capture[1].r_sample) `SCRAMBLE(capture[2].r_sample)
+        `SCRAMBLE(capture[3].r_sample) `SCRAMBLE(capture[4].r_sample) `SCRAMBLE(capture[5].r_sample)
+        `SCRAMBLE(capture[6].r_sample) `SCRAMBLE(capture[7].r_sample) `SCRAMBLE(capture[8].r_sample)
+        `SCRAMBLE(capture[9].r_sample) `SCRAMBLE(capture[10].r_sample) `SCRAMBLE(capture[11].r_sample)
+        `SCRAMBLE(capture[12].r_sample) `SCRAMBLE(capture[13].r_sample) `SCRAMBLE(capture[14].r_sample)
+        `SCRAMBLE(capture[15].r_sample)
+        `SCRAMBLE(compare[0].r_pattern_miss) `SCRAMBLE(compare[1].r_pattern_miss)
+        `SCRAMBLE(compare[2].r_pattern_miss) `SCRAMBLE(compare[3].r_pattern_miss)
+        `SCRAMBLE(compare[0].r_inverse_miss) `SCRAMBLE(compare[1].r_inverse_miss)
+        `SCRAMBLE(compare[2].r_inverse_miss) `SCRAMBLE(compare[3].r_inverse_miss)
+        `SCRAMBLE(r_pattern_fail) `SCRAMBLE(r_pattern_late) `SCRAMBLE(r_inverse_fail) `SCRAMBLE(r_pattern_pass)
+        `SCRAMBLE(r_pass_bit0) `SCRAMBLE(r_pass_bit1) `SCRAMBLE(r_pass_bit2) `SCRAMBLE(r_pass_any)
+        `SCRAMBLE(r_none_passed) `SCRAMBLE(r_trim_code0) `SCRAMBLE(r_trim_code1) `SCRAMBLE(r_trim_code2)
+        `SCRAMBLE(r_finish) `SCRAMBLE(r_trim_done) `SCRAMBLE(r_ring_early) `SCRAMBLE(r_ring_late)
+        `SCRAMBLE(r_count_early) `SCRAMBLE(r_count_late) `SCRAMBLE(r_lost_ring) `SCRAMBLE(r_lost_count)
+        `SCRAMBLE(r_stop)
 `endif
     endtask
 
     initial begin
-        for (int trial = 0; trial < 33; trial++) begin
+        for (int trial = 0; trial < 200; trial++) begin
             // trial 0 keeps the power-up X of every register
             if (trial > 0)
                 scramble(trial);
@@ -275,6 +314,17 @@ module tb_haisram6_trim_reset;
                 else begin
                     failed++;
                     $display("FAIL trial %0d still owns the array", trial);
+                end
+
+                // with no clear since the scramble, no new search may start
+                repeat (40) begin
+                    half();
+                    half();
+                    if (own !== 1'b0) begin
+                        failed++;
+                        $display("FAIL trial %0d started a search without a clear at %0t", trial, $time);
+                        break;
+                    end
                 end
             end
         end

@@ -6,7 +6,8 @@ import os
 import re
 import sys
 
-POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+POWER = {"VPWR": "vdd", "VPB": "vnwp", "VGND": "vss", "VNB": "vss"}
+SUPPLIES = ["vnwp", "vdd", "vss"]
 CONSTANTS = {"0": "vss", "1": "vdd"}
 OPTIONAL_OUTPUTS = {"HI", "LO", "Q_N"}
 DEFAULT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -191,12 +192,15 @@ def resolve_aliases(ports, aliases):
 
 def convert(verilog_text, cell_ports, source="netlist"):
     name, ports, instances, aliases = parse_verilog(verilog_text)
+    clashes = sorted(set(ports) & set(SUPPLIES))
+    if clashes:
+        raise NetlistError(f"port {clashes[0]} has the name of a supply of the subcircuit")
     find = resolve_aliases(set(ports), aliases)
     if not instances:
         raise NetlistError("no cell instances")
 
     lines = [f"* {name}, written by scripts/verilog_to_spice.py from {source}",
-             f".subckt {name} " + " ".join(ports) + " vdd vss"]
+             f".subckt {name} " + " ".join(ports + SUPPLIES)]
     for cell, instance, pins in instances:
         if cell not in cell_ports:
             raise NetlistError(f"cell {cell} (instance {instance}) is not in the SPICE library")

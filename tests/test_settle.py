@@ -32,7 +32,7 @@ def test_worst_in_either_order(case):
 def test_latch_output_timed_from_falling_edge():
     code, figures, _ = run(CASES / "settle_fast_slow.txt")
     assert code == 0
-    assert figures["latch_us"] == pytest.approx(2.75, abs=0.02)
+    assert figures["latch_settle_us"] == pytest.approx(2.75, abs=0.02)
 
 
 def test_latch_output_from_rising_edge_when_asked():
@@ -40,7 +40,7 @@ def test_latch_output_from_rising_edge_when_asked():
     code, figures, _ = run(CASES / "settle_fast_slow.txt", "--falling", "^none$")
     assert code == 0
     assert figures["settle_us"] == pytest.approx(17.75, abs=0.02)
-    assert "latch_us" not in figures
+    assert "latch_settle_us" not in figures
 
 
 def test_wider_band_settles_earlier():
@@ -49,7 +49,8 @@ def test_wider_band_settles_earlier():
     assert figures["settle_us"] == pytest.approx(7.95, abs=0.02)
 
 
-@pytest.mark.parametrize("case", ["settle_garbled.txt", "settle_short_row.txt", "settle_missing.txt"])
+@pytest.mark.parametrize("case", ["settle_garbled.txt", "settle_short_row.txt", "settle_missing.txt",
+                                  "settle_time_backwards.txt"])
 def test_bad_input_fails(case):
     code, figures, _ = run(CASES / case)
     assert code != 0
@@ -74,3 +75,25 @@ def test_unsettled_at_falling_edge_timed_through():
     assert code == 0
     assert figures["settle_us"] == pytest.approx(16.6, abs=0.02)
     assert "v(xtrim.late)" in output
+
+
+# stuck sits at half the rail from 40.1 us to 75 us, so the window of the edge at 40.05 us counts whole
+def test_signal_unsettled_at_next_edge_counts_the_period():
+    code, figures, output = run(CASES / "settle_stuck.txt")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(30.0, abs=0.02)
+    assert "edge at 40.050 us" in output
+
+
+# settle_fast_slow with one row printed twice, as wrdata does for two points closer than its digits
+def test_repeated_time_point_read_once():
+    code, figures, _ = run(CASES / "settle_repeated_time.txt")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(8.95, abs=0.02)
+
+
+# settle_fast_slow with one clock sample rung up to 0.66 V, which must not widen the rail
+def test_clock_overshoot_keeps_the_rail():
+    code, figures, _ = run(CASES / "settle_clock_overshoot.txt")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(8.95, abs=0.02)

@@ -130,8 +130,8 @@ def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
     assert lines[-1] == ".ends haisram6_decoder_slice"
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
     assert cells.count("sky130_fd_sc_hd__nand4_1") == 16
-    assert cells.count("sky130_fd_sc_hd__inv_2") == 16
-    for driver in ("sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__nand4_2", "sky130_fd_sc_hd__inv_4"):
+    assert cells.count("sky130_fd_sc_hd__inv_4") == 16
+    for driver in ("sky130_fd_sc_hd__nand3_4", "sky130_fd_sc_hd__nand4_4", "sky130_fd_sc_hd__inv_16"):
         assert cells.count(driver) == 2
     names = {line.split()[0] for line in lines if line.strip()}
     assert {"xwlb0", "xwlx15", "xwl15"} <= names and not {"xwlb1", "xwlx14", "xwl7"} & names
@@ -143,9 +143,9 @@ def test_slice_decoder_holds_idle_rows_off_and_keeps_their_load():
     assert ["rslice_wlb3", "wlb3", "vdd", "1k"] in ties and ["rslice_wl3", "wl3", "vss", "1k"] in ties
     assert len(ties) == 30
     loads = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines if line.startswith("cslice_")}
-    # fifteen rows of nand3_2 and nand4_2 inputs on clk, about 8.6 fF a row
-    assert loads["clk"] == pytest.approx(15 * 8.634, rel=1e-3)
-    assert loads["wq"] == pytest.approx(15 * 4.438, rel=1e-3)
+    # fifteen rows of nand3_4 and nand4_4 inputs on clk, about 17 fF a row
+    assert loads["clk"] == pytest.approx(15 * 17.122, rel=1e-3)
+    assert loads["wq"] == pytest.approx(15 * 8.739, rel=1e-3)
 
 
 def test_slice_decoder_refuses_a_damaged_decoder():

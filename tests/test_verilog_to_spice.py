@@ -28,7 +28,7 @@ def instance(lines, name):
 def test_subckt_ports_in_module_order(tmp_path):
     code, lines, _ = convert("v2s_small.v", tmp_path)
     assert code == 0
-    assert ".subckt small_logic clk a0 a1 b y q tie vdd vss" in lines
+    assert ".subckt small_logic clk a0 a1 b y q tie vnwp vdd vss" in lines
     assert lines[-1].startswith(".ends")
 
 
@@ -36,25 +36,26 @@ def test_subckt_ports_in_module_order(tmp_path):
 # dfxtp CLK D VGND VNB VPB VPWR Q, conb VGND VNB VPB VPWR HI LO
 def test_pins_mapped_by_name(tmp_path):
     _, lines, _ = convert("v2s_small.v", tmp_path)
-    assert instance(lines, "xg1") == ["a1", "b", "vss", "vss", "vdd", "vdd", "n1", "sky130_fd_sc_hd__nand2_1"]
-    assert instance(lines, "xg2") == ["a0", "vss", "n1", "vss", "vss", "vdd", "vdd", "y",
+    assert instance(lines, "xg1") == ["a1", "b", "vss", "vss", "vnwp", "vdd", "n1", "sky130_fd_sc_hd__nand2_1"]
+    assert instance(lines, "xg2") == ["a0", "vss", "n1", "vss", "vss", "vnwp", "vdd", "y",
                                       "sky130_fd_sc_hd__a21oi_1"]
 
 
 def test_assign_merges_into_port(tmp_path):
     _, lines, _ = convert("v2s_small.v", tmp_path)
-    assert instance(lines, "xr1") == ["clk", "y", "vss", "vss", "vdd", "vdd", "q", "sky130_fd_sc_hd__dfxtp_1"]
+    assert instance(lines, "xr1") == ["clk", "y", "vss", "vss", "vnwp", "vdd", "q", "sky130_fd_sc_hd__dfxtp_1"]
 
 
 def test_unused_tie_output_left_open(tmp_path):
     _, lines, _ = convert("v2s_small.v", tmp_path)
     nets = instance(lines, "xt1")
-    assert nets[:5] == ["vss", "vss", "vdd", "vdd", "tie"]
+    assert nets[:5] == ["vss", "vss", "vnwp", "vdd", "tie"]
     assert nets[5] not in ("vss", "vdd", "tie")
 
 
 @pytest.mark.parametrize("case", ["v2s_missing_cell.v", "v2s_garbled.v", "v2s_unknown_pin.v",
-                                  "v2s_open_input.v", "v2s_port_alias.v", "v2s_absent.v"])
+                                  "v2s_open_input.v", "v2s_port_alias.v", "v2s_absent.v",
+                                  "v2s_supply_port.v"])
 def test_bad_netlist_fails(case, tmp_path):
     code, lines, error = convert(case, tmp_path)
     assert code != 0
@@ -72,6 +73,19 @@ def test_missing_library_fails(tmp_path):
 def test_vectors_and_concatenation(tmp_path):
     code, lines, _ = convert("v2s_vector.v", tmp_path)
     assert code == 0
-    assert ".subckt vector_logic a0 a1 y0 y1 y2 vdd vss" in lines
-    assert instance(lines, "xg1") == ["a0", "a1", "vss", "vss", "vdd", "vdd", "w1", "sky130_fd_sc_hd__nand2_1"]
-    assert instance(lines, "xg3") == ["vss", "y2", "vss", "vss", "vdd", "vdd", "y0", "sky130_fd_sc_hd__nor2_1"]
+    assert ".subckt vector_logic a0 a1 y0 y1 y2 vnwp vdd vss" in lines
+    assert instance(lines, "xg1") == ["a0", "a1", "vss", "vss", "vnwp", "vdd", "w1", "sky130_fd_sc_hd__nand2_1"]
+    assert instance(lines, "xg3") == ["vss", "y2", "vss", "vss", "vnwp", "vdd", "y0", "sky130_fd_sc_hd__nor2_1"]
+
+
+# VPB is the fourth supply pin of every cell in the kit's order (VGND VNB VPB VPWR)
+def test_every_well_on_vnwp(tmp_path):
+    code, lines, _ = convert("v2s_small.v", tmp_path)
+    assert code == 0
+    cells = [line.split() for line in lines if line.startswith("x")]
+    assert cells
+    ports = {"sky130_fd_sc_hd__nand2_1": 2, "sky130_fd_sc_hd__a21oi_1": 3, "sky130_fd_sc_hd__dfxtp_1": 2,
+             "sky130_fd_sc_hd__conb_1": 0}
+    for fields in cells:
+        first = 1 + ports[fields[-1]]
+        assert fields[first:first + 4] == ["vss", "vss", "vnwp", "vdd"]

@@ -1,24 +1,28 @@
 # Blocks and ports
 
 Every block is one SPICE subcircuit in its own file under cells/, named as the block. Ports are listed in
-.subckt order. Every subcircuit ends with `vdd vss`: n-wells sit on vdd and the substrate on vss, whatever
-the virtual rails do. All control signals are active high unless the name ends in `b`, and every signal that
+.subckt order. Every subcircuit ends with `vnwp vdd vss`, except the half cell and the bit cell, which end with
+`vnwp vss` because they draw only from their virtual rails. The n-well of every PMOS and the VPB pin of every kit
+cell sit on vnwp, which haisram6_wellbias holds below vdd to forward-bias the wells at the cold corners. The one
+exception is the narrow PMOS footer of each column, whose own n-well is tied to vgnd. The substrate is on vss,
+whatever the virtual rails do. All control signals are active high unless the name ends in `b`, and every signal that
 a block needs in both polarities is given in both, so no block hides an inverter on a shared net.
 
-Kit devices are `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__res_xhigh_po`, with
-w and l in um and ad, as, pd and ps on every MOSFET. pfet_01v8_lvt is kept out of the macro. Kit standard cells
+Kit devices are `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8` and
+`sky130_fd_pr__res_xhigh_po`, with w and l in um and ad, as, pd and ps on every MOSFET. pfet_01v8_lvt is kept out
+of the macro. Kit standard cells
 (`sky130_fd_sc_hd__*`) appear only in the decoder, the replica wordline and the synthesised trim search, with
-VPWR and VPB on vdd, VGND and VNB on vss. Wire loads are estimates, written as plain capacitors named `cw*`.
+VPWR on vdd, VPB on vnwp, VGND and VNB on vss. Wire loads are estimates, written as plain capacitors named `cw*`.
 
 ## Array
 
 | Block | Ports | Notes |
 |---|---|---|
-| haisram6_halfcell | in out vvdd vgnd vdd vss | one inverter of the cell |
-| haisram6_bitcell | bl wl wlb vvdd vgnd vdd vss | halves `xa` (q to qb) and `xb` (qb to q); TG between bl and q, NMOS gate wl, PMOS gate wlb |
-| haisram6_rails | vvdd vgnd wrp wrpb hld hldb ftb vdd vss | wide PMOS header and wide NMOS footer with gate switches, narrow NMOS header (gate vdd), narrow PMOS footer (gate ftb) |
-| haisram6_column | bl wl0 .. wl15 wlb0 .. wlb15 wrp wrpb hld hldb ftb vdd vss | cells `xcell0` .. `xcell15`, rails `xrails`, rail nets `vvdd` and `vgnd` |
-| haisram6_array | bl0 .. bl15 wl0 .. wl15 wlb0 .. wlb15 wrp wrpb hld hldb ftb vdd vss | columns `xcol0` .. `xcol15`; column j is data bit j |
+| haisram6_halfcell | in out vvdd vgnd vnwp vss | one inverter of the cell |
+| haisram6_bitcell | bl wl wlb vvdd vgnd vnwp vss | halves `xa` (q to qb) and `xb` (qb to q); TG between bl and q, NMOS gate wl, PMOS gate wlb |
+| haisram6_rails | vvdd vgnd wrp wrpb hld hldb ftb vnwp vdd vss | wide PMOS header and wide NMOS footer with gate switches, narrow NMOS header (gate hldb), narrow PMOS footer (gate ftb) |
+| haisram6_column | bl wl0 .. wl15 wlb0 .. wlb15 wrp wrpb hld hldb ftb vnwp vdd vss | cells `xcell0` .. `xcell15`, rails `xrails`, rail nets `vvdd` and `vgnd` |
+| haisram6_array | bl0 .. bl15 wl0 .. wl15 wlb0 .. wlb15 wrp wrpb hld hldb ftb vnwp vdd vss | columns `xcol0` .. `xcol15`; column j is data bit j |
 
 The stored bit of row r, bit j is `xcol<j>.xcell<r>.q`. A cell holding 1 charges its bitline on a read.
 
@@ -34,12 +38,13 @@ Rail control:
 
 | Block | Ports | Notes |
 |---|---|---|
-| haisram6_colio | bl dq dqb pdis wde wdeb rde rdeb dout vdd vss | pre-discharge NMOS (gate pdis), write driver (bl follows dq while wde), sense inverter, tri-state driver (on while rde), dout keeper |
-| haisram6_inlatch | pin alt sel selb len lenb q qb vdd vss | alt while sel, else pin; transparent while len |
-| haisram6_inselect | own trim_start sel selb vdd vss | sel = own and not trim_start |
-| haisram6_decoder | a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 .. wl15 wlb0 .. wlb15 vdd vss | wlb = nand(clk, pul, row), wl = not nand(clk, pul, row, wq) |
-| haisram6_ftbias | c0 c1 c2 c0b c1b c2b wrp wrpb ftb vdd vss | string on only while wrp; codes 6 and 7 act as 5 |
-| haisram6_timing | clk wq hold_en pd0 pd1 pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vdd vss | replica bitline and replica wordline inside |
+| haisram6_colio | bl dq dqb pdis wde wdeb rde rdeb dout vnwp vdd vss | pre-discharge NMOS (gate pdis), write driver (bl follows dq while wde), sense inverter, tri-state driver (on while rde), dout keeper |
+| haisram6_inlatch | pin alt sel selb len lenb q qb vnwp vdd vss | alt while sel, else pin; transparent while len |
+| haisram6_inselect | own trim_start sel selb vnwp vdd vss | sel = own and not trim_start |
+| haisram6_decoder | a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 .. wl15 wlb0 .. wlb15 vnwp vdd vss | wlb = nand(clk, pul, row), wl = not nand(clk, pul, row, wq) |
+| haisram6_ftbias | c0 c1 c2 c0b c1b c2b wrp wrpb hld hldb ftb vnwp vdd vss | string on only while wrp, ftb at vdd in hold; codes 6 and 7 act as 5 |
+| haisram6_timing | clk wq hold_en pd0 pd1 ftb pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vnwp vdd vss | replica bitline, replica wordline and write replica inside |
+| haisram6_wellbias | vnwp vdd vss | n-well bias of the macro |
 | haisram6_trim | synthesised from rtl/haisram6_trim.sv | see below |
 | haisram6 | clk addr0 .. addr3 din0 .. din15 dout0 .. dout15 we hold_en ft0 ft1 ft2 pd0 pd1 trim_start trim_done trim_code0 trim_code1 trim_code2 vdd vss | the macro |
 
@@ -58,4 +63,4 @@ Timing outputs:
 The trim search (module `haisram6_trim`) has inputs clk, trim_start and dout[15:0] and outputs own, addr[3:0],
 din[15:0], we, code[2:0], trim_done and trim_code[2:0], every output straight from a register. Its SPICE
 subcircuit lists ports in that order, bit 0 first: `clk trim_start dout0 .. dout15 own addr0 .. addr3 din0 ..
-din15 we code0 .. code2 trim_done trim_code0 .. trim_code2 vdd vss`.
+din15 we code0 .. code2 trim_done trim_code0 .. trim_code2 vnwp vdd vss`.
