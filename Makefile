@@ -11,8 +11,9 @@ GENERATED := benches/function.sp benches/read_access.sp benches/average_current.
 all: function
 
 include mk/trim.mk
+include mk/layout.mk
 
-netlists: build/haisram6_trim.spice build/sky130_fd_sc_hd_junctions.spice
+netlists: build/haisram6_trim.spice build/sky130_fd_sc_hd_junctions.spice layout
 
 # the kit's cell netlists with junction areas, included ahead of the kit's own by signoff/haisram6.toml
 build/sky130_fd_sc_hd_junctions.spice: scripts/kit_junctions.py

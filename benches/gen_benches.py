@@ -114,7 +114,8 @@ def stated_state(hold=False):
         levels[f"xtop.xdec.wlx{row}"] = 1
         levels[f"xtop.wl{row}"] = 0
     for node, level in (("rwlb", 1), ("rwlx", 1), ("rwl", 0), ("pulx", 1), ("done", 0), ("wrq", 0), ("wrqb", 1),
-                        ("wvvdd", 1), ("wvgnd", 0), ("wbl", 0)):
+                        ("wvvdd", 1), ("wvgnd", 0), ("wbl", 0), ("zrq", 1), ("zrqb", 0), ("zvvdd", 1),
+                        ("zvgnd", 0), ("zbl", 0)):
         levels[f"xtop.xtiming.{node}"] = level
     for node, level in (("pul", 1), ("pdis", 1), ("len", 1), ("lenb", 0), ("wrp", 0), ("wrpb", 1), ("wde", 0),
                         ("wdeb", 1), ("rde", 0), ("rdeb", 1), ("hld", int(hold)), ("hldb", 1 - int(hold))):

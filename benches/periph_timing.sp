@@ -120,7 +120,7 @@ cwhldb hldb vss 20f
 cwftb ftb vss 20f
 
 .tran 50n 167.8468u
-.save v(vnwp) v(vdd) v(clk) v(pul) v(bl) v(xtim.rbl) v(wl15) v(wlb15) v(wlb0) v(len) v(wq) v(pdis) v(wde) v(xcol.xcell15.q) v(xtim.wflip)
+.save v(vnwp) v(vdd) v(clk) v(pul) v(bl) v(xtim.rbl) v(wl15) v(wlb15) v(wlb0) v(len) v(wq) v(pdis) v(wde) v(xcol.xcell15.q) v(xtim.wflip) v(xtim.wrq) v(xtim.zrq)
 .control
 set num_threads=1
 run

@@ -110,9 +110,9 @@ xprwlupb rwlupb rwl vdd vnwp sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=
 xnrwlup rwlup rwlupb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprwlup rwlup rwlupb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* write replica
-* a column copy with its own rails, written with the inverse of its stored bit on every write,
-* so it flips through the same narrow pair and ftb as the written cells
+* write replicas
+* column copies with their own rails, one written with 1 and one with 0 on every write through the same
+* narrow pair and ftb, because the slower polarity differs between corners (1 at slow and sf, 0 at fs)
 * the access devices copy the cell's tg and must follow it
 xwa wrq wrqb wvvdd wvgnd vnwp vss haisram6_halfcell
 xwb wrqb wrq wvvdd wvgnd vnwp vss haisram6_halfcell
@@ -134,29 +134,51 @@ xwload13 wbl vss vdd wvvdd wvgnd vnwp vss haisram6_bitcell
 xwload14 wbl vss vdd wvvdd wvgnd vnwp vss haisram6_bitcell
 xwload15 wbl vss vdd wvvdd wvgnd vnwp vss haisram6_bitcell
 xwrails wvvdd wvgnd wrp wrpb hld hldb ftb vnwp vdd vss haisram6_rails
+xwio wbl vdd vss pdis wde wdeb vss vdd wdout vnwp vdd vss haisram6_colio
 cwwbl wbl vss 6f
 cwwvdd wvvdd vss 6f
 cwwgnd wvgnd vss 6f
+xza zrq zrqb zvvdd zvgnd vnwp vss haisram6_halfcell
+xzb zrqb zrq zvvdd zvgnd vnwp vss haisram6_halfcell
+xztn zbl rwl zrq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xztp zbl rwlb zrq vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xzload1 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload2 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload3 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload4 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload5 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload6 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload7 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload8 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload9 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload10 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload11 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload12 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload13 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload14 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzload15 zbl vss vdd zvvdd zvgnd vnwp vss haisram6_bitcell
+xzrails zvvdd zvgnd wrp wrpb hld hldb ftb vnwp vdd vss haisram6_rails
+xzio zbl vss vdd pdis wde wdeb vss vdd zdout vnwp vdd vss haisram6_colio
+cwzbl zbl vss 6f
+cwzvdd zvvdd vss 6f
+cwzgnd zvgnd vss 6f
 
-* replica write data
-* the inverse of the stored bit, caught while the latches are open and held through the access
-xwlat wrqb vss vss vdd len lenb wt wtb vnwp vdd vss haisram6_inlatch
-xwio wbl wt wtb pdis wde wdeb vss vdd wdout vnwp vdd vss haisram6_colio
+* replica reset while idle
+* wrq to 0 and zrq to 1 while pdis holds the bitlines, so each write flips both replicas
+* a pair of 1 um switches on both storage nodes outdrives the cell within the low phase
+xnwr wrq pdis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpwr wrqb pdisb vdd vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnzr zrqb pdis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpzr zrq pdisb vdd vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica write done
-* wflip = (wrq and wt) or (wrqb and wtb), high once the replica holds its new bit
+* wflip = wrq and zrqb, high once both replicas hold their new bits
 xnwf1 wfa wrq wfc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf2 wfc wt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnwf2 wfc zrqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpwf1 wfa wrq vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwf2 wfa wt vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf3 wfb wrqb wfd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf4 wfd wtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwf3 wfb wrqb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwf4 wfb wtb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf5 wflip wfa wfe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf6 wfe wfb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwf5 wflip wfa vdd vnwp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpwf6 wflip wfb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpwf2 wfa zrqb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnwf3 wflip wfa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpwf3 wflip wfa vdd vnwp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pulse latch
 * pulx = not(clk and ((rs and wqb) or (wflip and rwlup) or done)); clk low resets it

@@ -238,8 +238,9 @@ findings and the fixes that the design carries are below.
      - A write pulse ended by a read replica is too short at pd = 0 for a write of 1 at tt, and at pd = 3 the
        rails drift until other cells flip.
      - major
-     - Writes end on a write replica, a copy of a column with its own rails and the same ftb, written with the
-       inverse of its stored bit on every write, once wl is up. pd sets the read pulse alone.
+     - Writes end on two write replicas, copies of a column with their own rails and the same ftb, one reset
+       to 0 and written with 1 and one reset to 1 and written with 0, once both have flipped and wl is up. pd
+       sets the read pulse alone.
      - ``benches/periph_timing.sp`` prints the written cell's flip, the replica's flip and the margin; rows
        function and trimmed_write at every corner.
    * - 25

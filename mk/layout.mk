@@ -5,7 +5,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl) cells/haisram6_bitcell.spice cells/ha
 
 .PHONY: layout layout-image
 
-layout: build/layout/haisram6_column.gds
+layout: build/layout/haisram6_column.gds build/lvs/haisram6_column.spice
 
 build/layout/haisram6_column.mag build/layout/haisram6_column.gds &: $(LAYOUT_SOURCES)
 	rm -rf build/layout
@@ -13,3 +13,8 @@ build/layout/haisram6_column.mag build/layout/haisram6_column.gds &: $(LAYOUT_SO
 
 layout-image: build/layout/haisram6_column.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/haisram6_column.gds haisram6_column doc/layout.png 1600
+
+# lvs compares devices only, so the column's estimated wire loads stay out of its lvs schematic
+build/lvs/haisram6_column.spice: cells/haisram6_column.spice
+	mkdir -p build/lvs
+	grep -v '^cw' $< > $@

@@ -43,7 +43,7 @@ Rail control:
 | haisram6_inselect | own trim_start sel selb vnwp vdd vss | sel = own and not trim_start |
 | haisram6_decoder | a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 .. wl15 wlb0 .. wlb15 vnwp vdd vss | wlb = nand(clk, pul, row), wl = not nand(clk, pul, row, wq) |
 | haisram6_ftbias | c0 c1 c2 c0b c1b c2b wrp wrpb hld hldb ftb vnwp vdd vss | string on only while wrp, ftb at vdd in hold; codes 6 and 7 act as 5 |
-| haisram6_timing | clk wq hold_en pd0 pd1 ftb pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vnwp vdd vss | replica bitline, replica wordline and write replica inside |
+| haisram6_timing | clk wq hold_en pd0 pd1 ftb pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vnwp vdd vss | replica bitline, replica wordline and two write replicas inside |
 | haisram6_wellbias | vnwp vdd vss | n-well bias of the macro |
 | haisram6_trim | synthesised from rtl/haisram6_trim.sv | see below |
 | haisram6 | clk addr0 .. addr3 din0 .. din15 dout0 .. dout15 we hold_en ft0 ft1 ft2 pd0 pd1 trim_start trim_done trim_code0 trim_code1 trim_code2 vdd vss | the macro |
