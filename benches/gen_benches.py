@@ -18,6 +18,8 @@ HOLD_RELEASE = 15e-6
 HOLD_STOP = 0.5
 HOLD_SPAN = 50e-3
 HOLD_GMIN = 1e-15
+# vdd minus vnwp at tt, slow and sf (wellbias bench, schematic)
+WELL_BIAS_START = 0.24
 
 
 def checkerboard(row):
@@ -120,7 +122,9 @@ def stated_state(hold=False):
     for node, level in (("pul", 1), ("pdis", 1), ("len", 1), ("lenb", 0), ("wrp", 0), ("wrpb", 1), ("wde", 0),
                         ("wdeb", 1), ("rde", 0), ("rdeb", 1), ("hld", int(hold)), ("hldb", 1 - int(hold))):
         levels[f"xtop.{node}"] = level
-    return [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()]
+    # the well bias settles from 0 V in about 0.6 ms at slow, longer than a search, so vnwp starts near its level
+    well = [f".ic v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
+    return [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()] + well
 
 
 class Deck:
