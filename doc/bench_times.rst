@@ -83,3 +83,33 @@ The limit of the function bench is 1.6 times its longest run under this load, an
 least 2.5 times theirs. An earlier clean-clone run of the full trim slice was stopped after 52 minutes,
 when 26 of its 97 trim runs had ended, because it would have run past 120 minutes
 (``doc/failures/trim_sample_time.md``).
+
+Revised periphery
+-----------------
+
+The macro on the forward-biased well, with the NAND-built search registers and the two write replicas, has
+not been through a sign-off run yet. Single runs of ``signoff sim`` (schematic, three whole-macro runs at
+once on 8 cores) took the times below. Each whole-macro run held about 6.2 GB, so five sign-off jobs no
+longer fit in the machine's memory (``doc/failures/whole_macro_memory.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Elapsed
+   * - function
+     - tt
+     - 31.7 min
+   * - function
+     - slow
+     - 13.4 min, and 12.2 min with vnwp started near its level
+   * - function
+     - sf
+     - 18.4 min
+   * - trim_timing
+     - slow, sf, tt
+     - 5.8, 6.1 and 8.0 min
+   * - wellbias
+     - each corner
+     - under 10 s
