@@ -20,8 +20,11 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the clean-clone CI run of
-commit 55de358 (`.ci/run`, 91.8 minutes), whose sign-off run ended SIGNOFF OPEN. Mean minus 3 sigma and
+Every figure below comes from the schematic and from the clean-clone CI run of commit 55de358 (`.ci/run`,
+91.8 minutes), whose sign-off run ended SIGNOFF OPEN. That run predates the revised periphery (the
+forward-biased well, the NAND-built search registers, the narrow pair for writes alone, the write replicas
+and the drawn column), which has not been through CI yet. The revision's own figures, each with the run
+that gave it, stand in `signoff/pending`. Mean minus 3 sigma and
 sample counts are over the fixed-seed mismatch samples of that run. `signoff/pending` lists each row that
 is not met with what was seen, and `doc/bench_times.rst` gives the time of every run.
 
