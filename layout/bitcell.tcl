@@ -71,6 +71,18 @@ via2 $x_p $y_wlb
 hwire metal3 $y_wl 0 $cell_width 0.34
 hwire metal3 $y_wlb 0 $cell_width 0.34
 
+# source and drain strips of one half cell, its drains up to the output bar at y_out
+proc half_cell_strips {y_n y_p y_out} {
+    global n_d n_s n_w p_s p_d p_w x_vvdd
+    sd_strip $n_d $y_n $n_w $y_out $y_n
+    sd_strip $n_s $y_n $n_w $y_n $y_n
+    sd_strip $p_s $y_p $p_w $y_p $y_p
+    sd_strip $p_d $y_p $p_w $y_out $y_p
+    via1 $n_s $y_n
+    hwire metal1 $y_p [expr {$x_vvdd - 0.16}] $p_s 0.32
+    via1 $x_vvdd $y_p
+}
+
 # access source and drain: bl bar in the middle, q up the outer sides
 sd_strip $tn_s $tn_y $tn_w $tn_y [expr {$y_q + 0.115}]
 sd_strip $tn_d $tn_y $tn_w $tn_y [expr {$y_bl + 0.115}]
@@ -85,13 +97,7 @@ via1 $x_q $y_q
 hwire metal1 $y_q [expr {$x_q - 0.16}] [expr {$n_d + 0.115}] 0.32
 
 # half cell b
-sd_strip $n_d $nb_y $n_w $y_q $nb_y
-sd_strip $n_s $nb_y $n_w $nb_y $nb_y
-sd_strip $p_s $pb_y $p_w $pb_y $pb_y
-sd_strip $p_d $pb_y $p_w $y_q $pb_y
-via1 $n_s $nb_y
-hwire metal1 $pb_y [expr {$x_vvdd - 0.16}] $p_s 0.32
-via1 $x_vvdd $pb_y
+half_cell_strips $nb_y $pb_y $y_q
 
 # qb: gate li of b up the middle to the drain bar of a
 set nb_gy [expr {([lindex $nb_gate 1] + [lindex $nb_gate 3]) / 2.0}]
@@ -103,13 +109,7 @@ mcon $x_mid $y_qb
 hwire metal1 $y_qb [expr {$n_d - 0.115}] [expr {$p_d + 0.115}] 0.23
 
 # half cell a
-sd_strip $n_d $na_y $n_w $y_qb $na_y
-sd_strip $n_s $na_y $n_w $na_y $na_y
-sd_strip $p_s $pa_y $p_w $pa_y $pa_y
-sd_strip $p_d $pa_y $p_w $y_qb $pa_y
-via1 $n_s $na_y
-hwire metal1 $pa_y [expr {$x_vvdd - 0.16}] $p_s 0.32
-via1 $x_vvdd $pa_y
+half_cell_strips $na_y $pa_y $y_qb
 
 # q: gate li of a out to the q riser
 set na_gy [expr {([lindex $na_gate 1] + [lindex $na_gate 3]) / 2.0}]
