@@ -17,7 +17,7 @@ HOLD_RELEASE = 15e-6
 # the slope is taken over the last span
 HOLD_STOP = 0.5
 HOLD_SPAN = 50e-3
-HOLD_GMIN = 1e-15
+GMIN = 1e-15
 # vdd minus vnwp at tt, slow and sf (wellbias bench, schematic)
 WELL_BIAS_START = 0.24
 
@@ -252,7 +252,7 @@ def function_deck():
     body += preload(data) + ["", "* idle macro"] + stated_state(hold=True)
     # a step of 1 us can jump across the end of a write pulse and swap every cell of a column
     # uic, since the operating point at slow had not converged after 28 minutes
-    deck.write("function", body, stop, largest="0.2u", start="uic")
+    deck.write("function", low_gmin(deck, body), stop, largest="0.2u", start="uic")
     return sequence.cycle
 
 
@@ -286,7 +286,7 @@ def read_access_deck():
     body = macro_lines(ft_from_trim=False) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload({row: bits for row, bits in data.items()}) + ["", "* idle macro"] + stated_state()
     deck.saves.update(f"dout{bit}" for bit in range(BITS))
-    deck.write("read_access", body, stop, largest="0.2u", start="uic")
+    deck.write("read_access", low_gmin(deck, body), stop, largest="0.2u", start="uic")
 
 
 def average_current_deck():
@@ -307,7 +307,7 @@ def average_current_deck():
     supply_current(deck, edge_time(start_cycle), stop)
     body = macro_lines(ft_from_trim=False) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload({row: checkerboard(row) for row in range(ROWS)}) + ["", "* idle macro"] + stated_state()
-    deck.write("average_current", body, stop, start="uic")
+    deck.write("average_current", low_gmin(deck, body), stop, start="uic")
 
 
 def standby_deck(stem, hold):
@@ -330,16 +330,17 @@ def standby_deck(stem, hold):
     hold_run(deck, stem, body)
 
 
-def hold_gmin(deck, body):
-    # ngspice's default gmin of 1 pS across every junction outweighs a column's leakage at 0 C
-    deck.control.append(f'echo "gmin_s = {HOLD_GMIN:g}"')
-    return body + ["", f".option gmin={HOLD_GMIN:g}"]
+def low_gmin(deck, body):
+    # ngspice's default gmin of 1 pS across every junction outweighs a column's leakage at 0 C, and across
+    # the thousands of diffusions on vnwp it would carry more than the well bias draws at 0 C
+    deck.control.append(f'echo "gmin_s = {GMIN:g}"')
+    return body + ["", f".option gmin={GMIN:g}"]
 
 
 def hold_run(deck, stem, body):
     # the operating point in hold ran past 8 minutes at every corner, so the rails settle in a transient
     # from the stated state instead, and the figures count only once the rail slope is small
-    deck.write(stem, hold_gmin(deck, body), HOLD_STOP, step="1u", largest="10m", start="uic")
+    deck.write(stem, low_gmin(deck, body), HOLD_STOP, step="1u", largest="10m", start="uic")
 
 
 def retention_deck():
@@ -388,7 +389,7 @@ def hold_ratio_deck():
         body += lines + [""]
     deck.control += ["let ratio = ia / ih", 'echo "ratio = $&ratio"']
     deck.saves.update({"avdd", "hvdd"})
-    deck.write("hold_ratio", hold_gmin(deck, body), stop, step="20u", largest="20u")
+    deck.write("hold_ratio", low_gmin(deck, body), stop, step="20u", largest="20u")
     with open(os.path.join(HERE, "hold_ratio.sp")) as handle:
         text = handle.read().replace(" i(vdd)\n", " i(vhdd) i(vadd)\n")
     with open(os.path.join(HERE, "hold_ratio.sp"), "w") as handle:

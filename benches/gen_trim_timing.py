@@ -182,6 +182,8 @@ def generate(netlist, cells="cells", well_block=None):
         # trtol 1 forces short steps through each clock edge. With the default, a 20 ns step at the
         # fast corner let a shift register pass two stages in one edge.
         ".options trtol=1",
+        # the default gmin across every junction on vnwp outweighs the well bias at 0 C
+        ".option gmin=1e-15",
         ".save " + " ".join(f"v({net})" for net in watched + ["vnwp"]),
         "",
         "* the analysis runs from here, since ngspice -b runs a .tran card a second time after .endc",

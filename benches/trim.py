@@ -9,7 +9,7 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from gen_benches import PERIOD, ROWS, SETUP, Stimulus, edge_time  # noqa: E402
+from gen_benches import GMIN, PERIOD, ROWS, SETUP, Stimulus, edge_time  # noqa: E402
 from measure import MeasureError, count_errors, read_values  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -173,6 +173,8 @@ class Slice:
         lines += slice_lines(self.driven) + self.stimulus.lines()
         for row, value in initial.items():
             lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
+        # the default gmin across every junction on vnwp outweighs the well bias at 0 C
+        lines.append(f".option gmin={GMIN:g}")
         lines += [f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))}",
                   ".control", "set num_threads=1", "let going = 1"]
         waiting = sorted(self.measures)

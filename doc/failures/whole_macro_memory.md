@@ -15,6 +15,12 @@ two write replicas.
 
 ## Fix
 
-Not fixed. At 6.2 GB a run, three whole-macro runs fit at once, which puts the sign-off run well beyond the
-120-minute limit of CI. Fewer devices (wordline drivers of fewer fingers, replica loads that are not whole
-cells) or fewer whole-macro runs are needed before the revision can pass CI.
+In part. Each kit device instance carries its own copies of the kit's binned model cards, about 0.8 MB in
+ngspice whatever its size. scripts/kit_junctions.py now writes the parallel fingers of a kit cell (same gate,
+body, size and diffusion nets) as one device with m and mult set to their count, so an inv_16 is two
+devices instead of 32. A merged inv_16 gives the same delay as its 16 fingers to four digits (ss, 0 C,
+0.55 V, 200 fF), since m copies the finger and mult scales the mismatch draw as for that many fingers. The
+macro falls from 8611 kit and custom devices to about 6030, and a whole-macro function run at slow or tt
+(signoff sim, schematic) now holds 4.47 GB. Five such runs still exceed the machine's 24 GB, so the
+sign-off run needs fewer whole-macro runs at once or fewer devices in the search's registers before it
+can use five jobs.
