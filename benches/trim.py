@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 """Trim bench on a column slice: the search code by code, then the chosen rows written and read with its result."""
 
-import fcntl
 import os
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from gen_benches import GMIN, PERIOD, ROWS, SETUP, Stimulus, edge_time  # noqa: E402
 from measure import MeasureError, count_errors, read_values  # noqa: E402
+from slots import take_slot  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SEARCH_ROW = 15
@@ -196,21 +195,6 @@ class Slice:
         return "\n".join(lines)
 
 
-def take_slot():
-    """Hold one of the slice slots of this project until the process ends."""
-    folder = os.path.join(ROOT, "build", "slice_slots")
-    os.makedirs(folder, exist_ok=True)
-    while True:
-        for slot in range(SLOTS):
-            handle = open(os.path.join(folder, f"slot{slot}"), "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except OSError:
-                handle.close()
-        time.sleep(1)
-
-
 def simulate(name, accesses, initial, decisions=()):
     deck_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
     log_path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.log")
@@ -326,7 +310,7 @@ def nominal():
 
 def main():
     rows = [int(row) for row in os.environ.get("TRIM_ROWS", "0").split()]
-    slot = take_slot()  # noqa: F841, released when the process ends
+    slot = take_slot("slice_slots", SLOTS)  # noqa: F841, released when the process ends
     try:
         untrimmed = os.environ.get("SIGNOFF_CORNER") == "tt" and nominal()
         passes, searched, default = search(rows, untrimmed)

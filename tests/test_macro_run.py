@@ -1,0 +1,42 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import macro_run  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def test_the_header_and_cells_come_first_and_includes_become_absolute(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "top.spice").write_text(".subckt top a\n.ends\n")
+    (tmp_path / "benches").mkdir()
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text("nokit deck\n.include ../cells/top.spice\nx1 a top\n.end\n")
+    lines = macro_run.deck_text(str(deck), "/h.spice", "/n.spice").split("\n")
+    assert lines[:3] == ["nokit deck", ".include /h.spice", ".include /n.spice"]
+    assert lines[3] == f".include {tmp_path / 'cells' / 'top.spice'}"
+    assert lines[4] == "x1 a top"
+
+
+def test_a_missing_include_or_title_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("nokit deck\n.include ../cells/none.spice\n")
+    with pytest.raises(MeasureError):
+        macro_run.deck_text(str(deck), "/h", "/n")
+    deck.write_text(".include x.spice\n")
+    with pytest.raises(MeasureError):
+        macro_run.deck_text(str(deck), "/h", "/n")
+    with pytest.raises(OSError):
+        macro_run.deck_text(str(tmp_path / "absent.sp"), "/h", "/n")
+
+
+def test_errors_and_failed_measures_void_a_run_but_figures_do_not():
+    log = "\n".join(["errors = 3", "Error: no such vector xtop.bl0", "r1_b0 = 5.0e-01",
+                     "meas tran r2_b0 find v(dout0) at=1e-3 failed!", "doAnalyses: TRAN:  Timestep too small"])
+    found = macro_run.troubles(log)
+    assert found == ["Error: no such vector xtop.bl0", "meas tran r2_b0 find v(dout0) at=1e-3 failed!",
+                     "doAnalyses: TRAN:  Timestep too small"]
+    assert macro_run.troubles("errors = 0\ngmin_s = 1e-15\nr1_b0 = 0.6") == []
