@@ -28,8 +28,14 @@ xfdio fgate hld vgnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * vgnd hold diode
 * in the narrow footer's well on vgnd
-* w 70 carries the pull-up leakage that dominates at 70 C and at the slow corner
-xfhold vss hldb vgnd vgnd sky130_fd_pr__pfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* w 120 for the pull-up leakage that leads at 25 C and 70 C, since at w 70 the extracted vgnd rose 122 mV at tt
+xfhold vss hldb vgnd vgnd sky130_fd_pr__pfet_01v8 w=120 l=0.18 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* vgnd hold load
+* an off nmos at the cells' l 0.5, so it tracks their pull-downs over the corners
+* w 36 because at sf the footer and the access nmos of the cells holding 0 otherwise pin vgnd under 50 mV
+* gate and source on vgnd keep it off at any level of vgnd, so outside hold it carries only leakage
+xfload vdd vgnd vgnd vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * narrow pair, the only rail path during a write pulse, off in hold
 * lvt so it sources the contention current with its source far above the substrate

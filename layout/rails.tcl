@@ -10,6 +10,7 @@ set x_device 1.05
 set device_width 2.90
 
 # name terminals {drain gate source} well
+# xfhold sits below xpfoot, whose tap keeps the top of xfhold's long fingers within 15 um of an n-tap (LU.3)
 set rows {
     xhead  {vvdd hgate vdd}  vnwp
     xhup   {hgate wrpb vdd}  vnwp
@@ -23,8 +24,9 @@ set rows {
     xfdio  {fgate hld vgnd}  vss
     xnhead {vdd hldb vvdd}   vss
     xhhold {vdd hld vvdd}    vss
-    xpfoot {vss ftb vgnd}    vgnd
+    xfload {vdd vgnd vgnd}   vss
     xfhold {vss hldb vgnd}   vgnd
+    xpfoot {vss ftb vgnd}    vgnd
 }
 
 start_cell haisram6_rails

@@ -26,8 +26,20 @@ The access PMOS is 1 um at l 0.18, the footer gate stack is l 0.25, and each rai
 
 The figures come from column_hold (schematic, vnwp from a bench source through 1 kOhm). Changing gmin from 1e-18 S to 1e-19 S moves no droop by more than 0.01 mV.
 
-## Open
+## Hold load and wider xfhold
 
-virGND of an all-zeros column at sf stays at 27 mV. Its cells' q nodes sit on virGND, and their access NMOS, with the bitline at VSS, leak as much as the cells' own pull-downs load the rail. An access NMOS of l 2 gives 39 mV. A pull-down of 2.5 um with the access at l 2 and the virVDD hold diode at 8 um gives 56 to 117 mV on every rail at every corner (column_hold, schematic), but then a write of 1 no longer completes at sf (virGND peaks at 227 mV and q never flips in column_write at any code) and takes 14.7 us at slow, longer than the pulse. Leaving the bitline floating in hold, instead of holding it at VSS, would remove this leakage path, but that changes the access cycle and the timing block.
+With the access nmos at l 1 and the well bias block in column_hold (two columns of well load, schematic, xfhold at 70 um), vnwp sits 275 mV below VDD at slow, 308 mV at sf, 118 mV at fs, 264 mV at tt and 209 mV at fast. The all-zeros column's virGND at sf then stayed at 27.8 mV, because its cells' q nodes sit on virGND and their access nmos, with the bitline at VSS, drain the rail together with the footer. tt virGND was 117.6 mV, and the drawn column went over 120 mV there (doc/failures/column_hold_drawn_window.md).
 
-With the well bias block in column_hold (two columns of well load, schematic) vnwp sits 275 mV below VDD at slow, 308 mV at sf, 118 mV at fs, 264 mV at tt and 209 mV at fast. The droops are then 86 to 117.6 mV on every rail except the all-zeros virGND at sf (27.8 mV), with tt virGND at 117.6 mV the closest to the upper limit.
+Earlier changes to the cell did not close it. An access nmos of l 2 gave 39 mV. A pull-down of 2.5 um with the access at l 2 and the virVDD hold diode at 8 um gave 56 to 117 mV on every rail at every corner (column_hold, schematic), but then a write of 1 no longer completed at sf (virGND peaked at 227 mV and q never flipped in column_write at any code) and took 14.7 us at slow, longer than the pulse. Leaving the bitline floating in hold would remove the access path, but that changes the access cycle and the timing block.
+
+virGND now also carries a hold load (xfload, nfet_01v8 of 36 um at l 0.5 from VDD, gate and source on virGND) that leaks like the cells' pull-downs, and xfhold is 120 um. column_hold (schematic, well bias block, gmin 1e-18 S) gives:
+
+| Corner | virVDD droop, ones / zeros | virGND droop, ones / zeros |
+|---|---|---|
+| tt | 91.3 / 86.7 mV | 104.1 / 103.9 mV |
+| slow | 96.8 / 91.9 mV | 101.9 / 93.1 mV |
+| fast | 104.4 / 98.3 mV | 90.6 / 92.1 mV |
+| sf | 106.7 / 98.7 mV | 90.8 / 63.6 mV |
+| fs | 100.5 / 94.6 mV | 63.0 / 64.6 mV |
+
+No cell loses its state at any corner, and a tenth of the gmin moves no droop by more than 0.01 mV. The whole-macro standby bench has not been run on these rails.
