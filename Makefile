@@ -1,12 +1,13 @@
 SIGNOFF ?= signoff
-# a whole-macro ngspice run holds about 3.7 GB of kit models, so five runs at once fit in 24 GB
+# a whole-macro ngspice run holds about 4.5 GB of kit models, so benches/macro_run.py lets four of them run
+# at once (MACRO_SLOTS) and the fifth job takes the smaller runs
 SIGNOFF_JOBS ?= 5
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \
              benches/retention.sp benches/hold_ratio.sp
 
-.PHONY: all netlists benches function test unit signoff clean
+.PHONY: all netlists benches idle-state function test unit signoff clean
 
 all: function
 
@@ -21,7 +22,12 @@ build/sky130_fd_sc_hd_junctions.spice: scripts/kit_junctions.py
 
 benches: $(GENERATED) trim-deck
 
-$(GENERATED) &: benches/gen_benches.py
+$(GENERATED) &: benches/gen_benches.py benches/idle_state.txt
+	$(PYTHON) benches/gen_benches.py
+
+# the idle levels that start the whole-macro benches; run it again after a change of the netlists
+idle-state: netlists
+	$(PYTHON) benches/gen_idle_state.py
 	$(PYTHON) benches/gen_benches.py
 
 function: netlists benches

@@ -99,7 +99,24 @@ def preload(data):
     return text
 
 
-def stated_state(hold=False):
+def idle_levels():
+    """{node: level} of the idle macro from benches/idle_state.txt, or {} before that file exists."""
+    path = os.path.join(HERE, "idle_state.txt")
+    if not os.path.exists(path):
+        return {}
+    levels = {}
+    with open(path) as table:
+        for line in table:
+            if line.startswith("#") or not line.strip():
+                continue
+            node, level = line.split()
+            if level not in ("0", "1"):
+                raise ValueError(f"{path}: {node} has level {level}")
+            levels[node] = int(level)
+    return levels
+
+
+def stated_state(hold=False, idle=True):
     """Initial conditions of every node that a transient from uic must not find at 0 V with clk low.
 
     Rails at the supply, bitlines pre-discharged, every row and the replica row off, and the pulse logic
@@ -122,6 +139,10 @@ def stated_state(hold=False):
     for node, level in (("pul", 1), ("pdis", 1), ("len", 1), ("lenb", 0), ("wrp", 0), ("wrpb", 1), ("wde", 0),
                         ("wdeb", 1), ("rde", 0), ("rdeb", 1), ("hld", int(hold)), ("hldb", 1 - int(hold))):
         levels[f"xtop.{node}"] = level
+    # every other node at its idle level, so that no register starts metastable and the nodes that rise to
+    # vdd at the start do not couple vnwp away from its level
+    if idle:
+        levels = idle_levels() | levels
     # the well bias settles from 0 V in about 0.6 ms at slow, longer than a search, so vnwp starts near its level
     well = [f".ic v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
     return [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()] + well
