@@ -273,7 +273,10 @@ def function_deck():
     body += preload(data) + ["", "* idle macro"] + stated_state(hold=True)
     # a step of 1 us can jump across the end of a write pulse and swap every cell of a column
     # uic, since the operating point at slow had not converged after 28 minutes
-    deck.write("function", low_gmin(deck, body), stop, largest="0.2u", start="uic")
+    # trapezoidal integration rang at the end of the last read at tt and flipped all eight dout keepers
+    # holding 1 within one step; gear gave the same value for every other figure of the deck
+    body = low_gmin(deck, body) + [".option method=gear"]
+    deck.write("function", body, stop, largest="0.2u", start="uic")
     return sequence.cycle
 
 

@@ -95,8 +95,10 @@ Review of the plan
      - major
      - Each bench has a time limit, the trim search runs as one simulation that ends at its first pass,
        whole-macro benches start from a stated state instead of an operating point, benches save only
-       measured nodes, and the sign-off run uses five jobs, which is what memory allows
-       (``doc/failures/simulation_cost.md``, ``trim_sample_time.md``, ``function_slow_operating_point.md``).
+       measured nodes, and the sign-off run uses five jobs, of which at most four run whole-macro decks
+       at once (``benches/macro_run.py``), because each holds about 4.5 GB
+       (``doc/failures/simulation_cost.md``, ``trim_sample_time.md``, ``function_slow_operating_point.md``,
+       ``whole_macro_memory.md``).
      - Bench times recorded in ``doc/bench_times.rst``. The run is far over the 30-minute aim.
 
 Cases raised later
@@ -232,8 +234,10 @@ findings and the fixes that the design carries are below.
      - ngspice's gmin of 1 pS across every junction outweighs the column's leakage at 0 C, so the cold hold
        droops are partly the simulator's.
      - major
-     - The hold benches set gmin to 1e-15 S and print it (gmin_s).
-     - Rows hold_droop_vdd, hold_droop_gnd and hold_snm at every corner.
+     - The hold benches set gmin to 1e-15 S and print it (gmin_s). So do the other whole-macro benches,
+       the trim slice and trim_timing, since across every diffusion on vnwp the default would carry more
+       than the well bias draws at 0 C.
+     - Rows hold_droop_vdd, hold_droop_gnd and hold_snm at every corner; gmin_s in every whole-macro log.
    * - 24
      - A write pulse ended by a read replica is too short at pd = 0 for a write of 1 at tt, and at pd = 3 the
        rails drift until other cells flip.
@@ -246,7 +250,9 @@ findings and the fixes that the design carries are below.
    * - 25
      - The whole macro at slow never reached its transient from an operating point.
      - major
-     - Whole-macro benches start from a stated state with ``uic``.
+     - Whole-macro benches start from a stated state with ``uic``, which holds every node at its level in
+       the idle macro (``benches/idle_state.txt``), so no search register starts metastable and vnwp is not
+       coupled away from its level (``doc/failures/idle_start_state.md``).
      - Row function at slow within its time limit.
    * - 26
      - One narrow pair for writes and hold: strong enough for the write it holds virVDD within 15 mV in

@@ -21,6 +21,8 @@ body, size and diffusion nets) as one device with m and mult set to their count,
 devices instead of 32. A merged inv_16 gives the same delay as its 16 fingers to four digits (ss, 0 C,
 0.55 V, 200 fF), since m copies the finger and mult scales the mismatch draw as for that many fingers. The
 macro falls from 8611 kit and custom devices to about 6030, and a whole-macro function run at slow or tt
-(signoff sim, schematic) now holds 4.47 GB. Five such runs still exceed the machine's 24 GB, so the
-sign-off run needs fewer whole-macro runs at once or fewer devices in the search's registers before it
-can use five jobs.
+(signoff sim, schematic) now holds 4.47 GB. Five such runs still exceed the machine's 24 GB, and the
+sign-off run starts the function bench at all five corners first. So the whole-macro benches (function,
+read_access, standby, average_current and retention) run their generated decks through
+benches/macro_run.py, a command bench that holds one of four file-lock slots while ngspice runs, and the
+fifth job runs the smaller benches. hold_ratio, with two arrays and no periphery, stays a plain deck.
