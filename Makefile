@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
-# a whole-macro ngspice run holds about 4.5 GB of kit models, so benches/macro_run.py lets four of them run
-# at once (MACRO_SLOTS) and the fifth job takes the smaller runs
-SIGNOFF_JOBS ?= 5
+# a whole-macro ngspice run holds about 4.5 GB of kit models, so benches/macro_run.py lets three of them run
+# at once (MACRO_SLOTS) and the other jobs take the slice and cell runs of about 1 GB or less
+SIGNOFF_JOBS ?= 8
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \

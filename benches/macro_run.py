@@ -12,12 +12,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_values  # noqa: E402
 from slots import ROOT, take_slot  # noqa: E402
 
-# a whole-macro run holds about 4.5 GB, so four of them and a slice run fit in 24 GB
-SLOTS = int(os.environ.get("MACRO_SLOTS", "4"))
+# a whole-macro run holds about 4.5 GB, so three of them and five slice runs fit in 24 GB
+SLOTS = int(os.environ.get("MACRO_SLOTS", "3"))
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 TROUBLE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small|"
-                     r"no such command|unable to open input file|^too (few|many) parameters for subcircuit|"
-                     r"\bmeas\w*\s+\w+\s+\S+.*failed!", re.I)
+                     r"no such command|unable to open input file|^too (few|many) parameters for subcircuit", re.I)
+# a measure that finds nothing prints no value, and the bench's post decides whether that is a failure (a read
+# that never crosses is booked at its whole window)
+FAILED_MEASURE = re.compile(r"^\s*error:\s*measure\b|\bmeas\w*\s+\w+\s+\S+.*failed!", re.I)
 
 
 def deck_text(deck, header, netlist):
@@ -41,7 +43,7 @@ def deck_text(deck, header, netlist):
 
 def troubles(log_text):
     """Lines of an ngspice log that void its run."""
-    return [line.strip() for line in log_text.split("\n") if TROUBLE.search(line)]
+    return [line.strip() for line in log_text.split("\n") if TROUBLE.search(line) and not FAILED_MEASURE.search(line)]
 
 
 def run(deck, post, folder):

@@ -19,7 +19,7 @@ FAILED_CODE = 7
 # the slice is data bit 0, where the search's checkerboard (16'hAAAA) holds 0
 CHECKERBOARD_BIT = 0
 # slice runs started by hand beside a sign-off run share out these slots, so memory stays bounded
-SLOTS = int(os.environ.get("TRIM_SLOTS", "5"))
+SLOTS = int(os.environ.get("TRIM_SLOTS", "8"))
 # gate and wire load of the 15 columns that the slice leaves out
 OTHER_COLUMNS_WORDLINE = "15f"
 OTHER_COLUMNS_FOOTER = "20f"

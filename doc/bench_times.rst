@@ -87,29 +87,47 @@ when 26 of its 97 trim runs had ended, because it would have run past 120 minute
 Revised periphery
 -----------------
 
-The macro on the forward-biased well, with the NAND-built search registers and the two write replicas, has
-not been through a sign-off run yet. Single runs of ``signoff sim`` (schematic, three whole-macro runs at
-once on 8 cores) took the times below. Each whole-macro run held about 6.2 GB, so five sign-off jobs no
-longer fit in the machine's memory (``doc/failures/whole_macro_memory.md``).
+The macro on the forward-biased well, with the NAND-built search registers, the two write replicas and the
+finger-merged kit cells, went through a sign-off run on a clean clone (commit de92bae, ``.ci/run``, five
+jobs, four whole-macro slots). The run was stopped after 60 minutes, because it would have ended past the
+120-minute limit. The times below come from the file times of its run folders.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Elapsed
+     - Runs
+     - Time of one run
    * - function
-     - tt
-     - 31.7 min
-   * - function
+     - tt, slow, fast, sf, fs
+     - 1 each
+     - 33, 19, 26, 27 and 33 min (fs waited 22 min for a slot)
+   * - read_access
      - slow
-     - 13.4 min, and 12.2 min with vnwp started near its level
-   * - function
-     - sf
-     - 18.4 min
-   * - trim_timing
-     - slow, sf, tt
-     - 5.8, 6.1 and 8.0 min
-   * - wellbias
-     - each corner
-     - under 10 s
+     - 1
+     - 3 min
+   * - hold_snm
+     - every corner
+     - 30 each
+     - 0.21 to 0.29 min on average, 0.4 min at most
+   * - trim
+     - tt
+     - 16
+     - 2.5 min on average, 3.8 min at most
+   * - trim
+     - slow
+     - 9 ended
+     - 5.2 min on average, 8.8 min at most
+
+Each whole-macro run held 4.5 GB, so four ran at once in 17 GB, but the threads that waited for a slot ran
+nothing, and for the first 20 minutes only four of the five jobs worked. From these times the whole run
+needs about 615 CPU-minutes, 400 of them in the slice and cell runs (the trim runs at slow take twice as
+long as at tt, since their searches run through every code). The Makefile therefore runs the sign-off with
+eight jobs, three whole-macro slots (13.5 GB) and up to eight slice runs, so that at least five jobs take
+the slice and cell runs while the whole-macro runs queue (``doc/failures/whole_macro_memory.md``). That
+setting has not been through a whole sign-off run yet.
+
+Single runs of ``signoff sim`` on the same netlists (schematic) took: function at slow 13 to 20 min,
+standby 3 min at each corner, hold_ratio 2 min, the trim slice at tt without mismatch 2.3 min, trim_timing
+at slow and sf 6 min each, and the wellbias bench under 10 s at each corner.

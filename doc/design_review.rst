@@ -95,7 +95,7 @@ Review of the plan
      - major
      - Each bench has a time limit, the trim search runs as one simulation that ends at its first pass,
        whole-macro benches start from a stated state instead of an operating point, benches save only
-       measured nodes, and the sign-off run uses five jobs, of which at most four run whole-macro decks
+       measured nodes, and the sign-off run uses eight jobs, of which at most three run whole-macro decks
        at once (``benches/macro_run.py``), because each holds about 4.5 GB
        (``doc/failures/simulation_cost.md``, ``trim_sample_time.md``, ``function_slow_operating_point.md``,
        ``whole_macro_memory.md``).

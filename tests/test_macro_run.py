@@ -33,10 +33,11 @@ def test_a_missing_include_or_title_fails(tmp_path):
         macro_run.deck_text(str(tmp_path / "absent.sp"), "/h", "/n")
 
 
-def test_errors_and_failed_measures_void_a_run_but_figures_do_not():
+def test_errors_void_a_run_but_figures_and_failed_measures_do_not():
     log = "\n".join(["errors = 3", "Error: no such vector xtop.bl0", "r1_b0 = 5.0e-01",
-                     "meas tran r2_b0 find v(dout0) at=1e-3 failed!", "doAnalyses: TRAN:  Timestep too small"])
+                     "Error: measure  t1_b0  when(WHEN) : out of interval",
+                     ".meas tran t1_b0 when v(dout0)= 2.75e-01 rise= last from=6.1e-05 to=9.2e-05 failed!",
+                     "doAnalyses: TRAN:  Timestep too small"])
     found = macro_run.troubles(log)
-    assert found == ["Error: no such vector xtop.bl0", "meas tran r2_b0 find v(dout0) at=1e-3 failed!",
-                     "doAnalyses: TRAN:  Timestep too small"]
+    assert found == ["Error: no such vector xtop.bl0", "doAnalyses: TRAN:  Timestep too small"]
     assert macro_run.troubles("errors = 0\ngmin_s = 1e-15\nr1_b0 = 0.6") == []

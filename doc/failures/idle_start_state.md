@@ -1,4 +1,4 @@
-# Whole-macro benches at slow ran with vnwp 130 mV from its level
+# Whole-macro benches at the cold corners start with vnwp far from its level
 
 ## Symptom
 
@@ -27,3 +27,21 @@ for 24 us, and writes the level of every node that ends within 10 % of a rail to
 (1002 nodes). `stated_state` in benches/gen_benches.py adds these levels as initial conditions to every
 whole-macro deck, except the array's data and rails, the hold enables and vnwp, which each bench sets
 itself. `make idle-state` writes the table again after a change of the netlists.
+
+This fixes the registers but not vnwp. With the idle levels, gear and the well bias of the wide diode and
+sink, vnwp still stood at about 0.49 V one nanosecond into the function bench at slow and fell only to 0.42
+V within four cycles, and the bench gave 73 errors at slow and 40 at sf (sign-off run, schematic). The kit's
+transistor models switch on their body resistor network (rbodymod 1), so every MOSFET has internal body
+nodes that hold its junction capacitances. ngspice gives no initial condition to those nodes (`.ic` on
+them is ignored as a node that does not exist), so with `uic` they start at 0 V, every source junction on
+VDD starts forward-biased by the whole supply, and the wells charge towards VDD in the first nanosecond. A
+lone pfet_01v8 on a well node with an `.ic` of 0.31 V showed the same thing: 0.86 V after 1 ns with `uic`,
+and 0.31 V without it, where ngspice solves the operating point with the `.ic` nodes clamped.
+
+## Open
+
+With every node given its idle level, the operating point is no longer the whole-macro solve that failed
+before (`function_slow_operating_point.md`). Without `uic` the function bench at slow reached its
+transient with vnwp at 0.31 V within nine minutes of its start (schematic, `signoff sim`,
+stopped before its end to free memory for a sign-off run). The whole-macro benches still start with `uic`,
+until a full run at each corner shows the clamped operating point converging within the bench limits.

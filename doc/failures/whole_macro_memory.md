@@ -24,5 +24,13 @@ macro falls from 8611 kit and custom devices to about 6030, and a whole-macro fu
 (signoff sim, schematic) now holds 4.47 GB. Five such runs still exceed the machine's 24 GB, and the
 sign-off run starts the function bench at all five corners first. So the whole-macro benches (function,
 read_access, standby, average_current and retention) run their generated decks through
-benches/macro_run.py, a command bench that holds one of four file-lock slots while ngspice runs, and the
-fifth job runs the smaller benches. hold_ratio, with two arrays and no periphery, stays a plain deck.
+benches/macro_run.py, a command bench that holds one of a few file-lock slots while ngspice runs.
+hold_ratio, with two arrays and no periphery, stays a plain deck.
+
+A clean-clone CI run with five jobs and four slots held 17 GB while four function runs went at once, but a
+job that waits for a slot does nothing, and the sign-off queues the function bench at five corners and
+read_access at two before any smaller run. After 58 minutes it had finished the whole-macro runs of the
+first rows and 28 of the 97 trim runs, whose runs at slow took 4 to 5.5 minutes each (against about
+2.3 at tt), so it would have ended well past the 120-minute limit. The sign-off run therefore uses eight
+jobs and three slots (13.5 GB), so that five jobs take the slice and cell runs while the whole-macro runs
+wait for a slot.
