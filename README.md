@@ -5,7 +5,9 @@ It holds, reads and writes at 0.55 to 0.65 V between 0 and 70 C, clocked at 32.7
 single-ended 6T cells with a transmission-gate access onto one bitline, after "A Sub-200mV 6T SRAM in 0.13 um
 CMOS" (Zhai, Blaauw, Sylvester and Hanson, ISSCC 2007), section 18.6. Writes are made possible at this supply
 by letting each column's own virtual rails droop during the write pulse. The droop on virGND is set by a 3-bit
-footer-bias code, and an on-macro trim search finds the code that writes.
+footer-bias code, and an on-macro trim search finds the code that writes. Every n-well sits on vnwp, which an
+on-macro well bias holds 0.28 to 0.33 V below VDD at 0 C and about 0.06 V below it at fs, 70 C, so that the
+kit's high-threshold PMOS and the cells' read path work at 0 C.
 
 ```
  clk addr din we ─► input mux and latches ─► decoder, wl/wlb drivers (kit cells) ─► 16 columns ─► bitlines
@@ -20,39 +22,39 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 ## Results
 
-Every figure below comes from the schematic and from the clean-clone CI run of commit 55de358 (`.ci/run`,
-91.8 minutes), whose sign-off run ended SIGNOFF OPEN. That run predates the revised periphery (the
-forward-biased well, the NAND-built search registers, the narrow pair for writes alone, the write replicas
-and the drawn column), which has not been through CI yet. The revision's own figures, each with the run
-that gave it, stand in `signoff/pending`. Mean minus 3 sigma and
-sample counts are over the fixed-seed mismatch samples of that run. `signoff/pending` lists each row that
-is not met with what was seen, and `doc/bench_times.rst` gives the time of every run.
+The figures below are schematic figures of the revised macro (forward-biased wells, NAND-built search
+registers, the narrow pair for writes alone, write replicas). Rows marked CI come from the sign-off run of
+commit de92bae on a clean clone, which was stopped after 60 minutes, when the whole-macro runs of the
+function and read_access rows, every hold_snm sample and 29 of the 97 trim runs had ended. The other rows
+come from single `signoff sim` runs on the same netlists, named in `signoff/pending` and `doc/failures/`.
+No whole-macro bench has run on the extracted column yet (`layout_in_macro` in `signoff/pending`).
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | met |
-| function | 0 errors, every corner | 0 at tt, 81 at slow, 69 at fast, 73 at sf, 73 at fs; the search does not end at the four outer corners | not met |
-| read_access | at most 5 us, slow | no dout bit crossed within the read window, so the figure is the window, 30.52 us, a lower bound | not met |
-| read_access_sf (project row) | at most 5 us, sf | as at slow, 30.52 us, a lower bound | not met |
-| hold_snm | at least 40 mV, mean minus 3 sigma | 159.4 mV at tt, -1.5 mV at slow, 55.1 mV at fast, 39.5 mV at sf, 31.0 mV at fs | not met |
-| trimmed_write | 1 on every sample | 9 of 16 samples at tt and 4 of 16 at fast write with the found code; at slow, sf and fs no code writes, so the search ends with trim_code 7 | not met |
-| default_write | 1 at tt | 1, worst margin 300 mV | met |
-| standby_current | at most 3 uA, fast | 0.273 uA | met |
-| hold_droop_vdd | 50 to 120 mV | 52.7 to 76.6 mV at tt, 133 to 160 mV at slow, 23.4 to 60.1 mV at fast, 141 to 169 mV at sf, 27.0 to 81.4 mV at fs | not met |
-| hold_droop_gnd | 50 to 120 mV | 84.5 to 95.1 mV at tt, 104.5 to 122.3 mV at slow, 152.5 to 156.4 mV at fast, 71.6 to 90.3 mV at sf, 39.7 to 41.8 mV at fs | not met |
-| hold_current_ratio | at least 1.5, tt | 1.77 | met |
-| average_current | at most 1 uA, tt | 0.059 uA | met |
-| trim_settle | at most 15.25 us, slow | 30.52 us, a whole period; the search never completes | not met |
-| trim_settle_sf (project row) | at most 30.5 us, sf | 30.52 us | not met |
-| model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | not built |
-| hold_retention_0v4 | stretch, 0 errors at 0.4 V | 0 errors, worst margin 135 mV | stretch, met |
-| trimmed_write_0v5 | stretch, 1 on every sample at 0.5 V | 2 of 16 samples write | stretch, not met |
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | CI | met |
+| function | 0 errors, every corner | 0 at tt, fast and fs; 73 at slow and 40 at sf | CI | not met |
+| read_access | at most 5 us, slow | no dout bit crossed within the read window, 30.52 us, a lower bound | single run | not met |
+| read_access_sf (project row) | at most 5 us, sf | no dout bit crossed within the read window, 30.52 us, a lower bound | single run | not met |
+| hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | 115.1 mV at tt, 108.5 at slow, 118.9 at fast, 121.5 at sf, 55.0 at fs | CI | met |
+| trimmed_write | 1 on every sample | 12 of 16 samples write at tt; at slow 7 of 8 samples found no code | CI | not met |
+| default_write | 1 at tt | 1, worst margin 300 mV, code 1 | single run | met |
+| standby_current | at most 3 uA, fast | 0.459 uA | single run | met |
+| hold_droop_vdd | 50 to 120 mV | 84.1 to 89.2 at tt, 92.4 to 97.4 at slow, 99.6 to 105.4 at fast, 102.0 to 109.4 at sf, 96.2 to 101.8 at fs | single runs | met |
+| hold_droop_gnd | 50 to 120 mV | 96.9 to 97.3 at tt, 93.0 to 101.6 at slow, 75.7 to 76.9 at fast, 64.6 to 91.4 at sf, 53.6 to 54.8 at fs | single runs | met |
+| hold_current_ratio | at least 1.5, tt | 5.46 | single run | met |
+| average_current | at most 1 uA, tt | 0.094 uA | single run | met |
+| trim_settle | at most 15.25 us, slow | 11.78 us | single run, before the last well bias | met |
+| trim_settle_sf (project row) | at most 30.5 us, sf | 13.13 us | single run, before the last well bias | met |
+| wellbias rows (project rows) | see `signoff/haisram6.toml` | bias 278.7 mV at slow, 325.7 at sf, 241.3 at tt, 64.3 at fs, 150.3 at fast; settling at most 290 us; 19.9 nA at tt, 76.2 nA at fast | single runs | met |
+| column_hold_droop (column configuration) | 50 to 120 mV, extracted | 68.0 to 108.7 mV over both rails and five corners | `signoff run signoff/haisram6_column.toml`, SIGNOFF PASS | met |
+| model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | | not built |
+| hold_retention_0v4, trimmed_write_0v5 | stretch | not reached by the stopped run | | not run |
 
 The hold droops and the standby current come from a transient in which the rails droop from the supply
 for 0.5 s, with the figures taken over the last 50 ms once no rail moves 1 mV/ms or more
-(`doc/failures/standby_operating_point.md`). The whole-macro benches start from a stated state rather
-than an operating point (`doc/failures/function_slow_operating_point.md`), and the trim bench runs on a
-column slice that carries the row drivers of the rows it accesses (`doc/failures/trim_sample_time.md`).
+(`doc/failures/standby_operating_point.md`). The whole-macro benches start from a stated state with every
+node at its idle level (`doc/failures/idle_start_state.md`), and the trim bench runs on a column slice that
+carries the row drivers of the rows it accesses (`doc/failures/trim_sample_time.md`).
 
 ## Use
 
@@ -76,8 +78,9 @@ is off again. While clk is low every bitline is held at VSS. The rising edge rel
 lowers wlb of the addressed row through one falling kit NAND. A read lowers wlb alone, so a cell holding 1
 charges its bitline through its pull-up and the TG PMOS, while a cell holding 0 leaves it low. A write also
 raises wl, turns each column's wide header and footer off so that only the narrow pair feeds the rails, and
-drives every bitline to din. The pulse ends when a replica bitline crosses its sense threshold, and the
-falling clk edge ends any pulse still open.
+drives every bitline to din. A read pulse ends when a replica bitline crosses its sense threshold, and pd sets
+how many replica cells charge it. A write pulse ends once two write replicas, one written with 1 and one with
+0 through rails of their own, have flipped and wl is up. The falling clk edge ends any pulse still open.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -92,14 +95,13 @@ falling clk edge ends any pulse still open.
 | trim_code[2:0] | out | 2 while cleared, then the result, 7 when no code wrote |
 
 hold_en may be high only while clk is stopped low, and must fall at least 15 us before the next rising edge,
-so that the wide pair restores both rails before any access. The benches run with pd = 1. At pd = 0 the write pulse at the
-typical corner ends before a write of 1 completes, and at pd = 3 the rails drift until other cells flip
-(`doc/failures/write_disturb_tt.md`). The trim search must be repeated after pd changes.
+so that the wide pair restores both rails before any access. The benches run with pd = 1. pd sets the read
+pulse alone, so it does not bear on writes.
 
 ## Trim procedure
 
 Hold trim_start high for at least one rising edge of clk, then take it low. The first rising edge with
 trim_start low starts the search, which writes and reads back a checkerboard and its inverse in row 15 for
 each code from 0 upwards. It keeps the first code that passes plus one step, capped at 5, raises trim_done
-and shows the result on trim_code, or shows 7 when no code passed. The search takes at most 32 cycles. The
-system then copies trim_code to ft_code.
+and shows the result on trim_code, or shows 7 when no code passed. The search takes 11 cycles when code 0
+passes, 16 when code 1 passes and at most 36 cycles. The system then copies trim_code to ft_code.
