@@ -6,6 +6,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from gen_benches import GMIN  # noqa: E402
+
 PERIOD_US = 1e6 / 32768
 ACCESS_US = 5.0
 CHECKERBOARD = 0xAAAA
@@ -183,7 +187,7 @@ def generate(netlist, cells="cells", well_block=None):
         # fast corner let a shift register pass two stages in one edge.
         ".options trtol=1",
         # the default gmin across every junction on vnwp outweighs the well bias at 0 C
-        ".option gmin=1e-15",
+        f".option gmin={GMIN:g}",
         ".save " + " ".join(f"v({net})" for net in watched + ["vnwp"]),
         "",
         "* the analysis runs from here, since ngspice -b runs a .tran card a second time after .endc",
