@@ -81,7 +81,7 @@ Crossing        bias_mv (mV)  settle_us (us)  idd_na (nA)
 The architecture asks for 0.2 V of bias or less at 70 C, which crossings 2 and 3 meet, and crossing 1 lies
 inside the 250 to 350 mV window of the slow corner. Crossing 4 gives 191 mV, between the cold window of slow
 and sf and the 50 to 150 mV window of fs at 70 C. No document gives a window for fs at 0 C. Every run
-settles within the 977 us of row wellbias_settle, and crossings 5 and 6 draw 19.9 nA against the 30 nA of
+settles within the 977 us of row wellbias_startup, and crossings 5 and 6 draw 19.9 nA against the 30 nA of
 row wellbias_current at tt.
 
 Bit cell in hold
