@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, read_values  # noqa: E402
+from oplog import OperatingPointError, check as check_log  # noqa: E402
 from slots import ROOT, take_slot  # noqa: E402
 
 # a whole-macro run holds about 4.5 GB, so three of them and five slice runs fit in 24 GB
@@ -20,6 +21,7 @@ TROUBLE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) abor
 # a measure that finds nothing prints no value, and the bench's post decides whether that is a failure (a read
 # that never crosses is booked at its whole window)
 FAILED_MEASURE = re.compile(r"^\s*error:\s*measure\b|\bmeas\w*\s+\w+\s+\S+.*failed!", re.I)
+ANALYSIS = re.compile(r"^\s*\.?(tran|op|dc|ac|noise|pz|sens|tf)\b", re.I)
 
 
 def deck_text(deck, header, netlist):
@@ -46,6 +48,21 @@ def troubles(log_text):
     return [line.strip() for line in log_text.split("\n") if TROUBLE.search(line) and not FAILED_MEASURE.search(line)]
 
 
+def solves_operating_point(text):
+    """Whether a deck asks ngspice for an operating point, which every analysis but a transient from uic does."""
+    analyses = [line.split() for line in text.split("\n") if ANALYSIS.match(line)]
+    return any(words[0].lstrip(".").lower() != "tran" or "uic" not in (word.lower() for word in words)
+               for words in analyses)
+
+
+def check_operating_point(text, log_path):
+    if solves_operating_point(text):
+        try:
+            check_log(log_path)
+        except OperatingPointError as error:
+            raise MeasureError(str(error))
+
+
 def run(deck, post, folder):
     text = deck_text(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     deck_path, log_path = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
@@ -61,6 +78,7 @@ def run(deck, post, folder):
         found = troubles(log.read())
     if done.returncode != 0 or found:
         raise MeasureError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(found[:3])}")
+    check_operating_point(text, log_path)
     for name, value in read_values(log_path).items():
         print(f"{name} = {value:.9g}")
     if post:

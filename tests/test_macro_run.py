@@ -41,3 +41,28 @@ def test_errors_void_a_run_but_figures_and_failed_measures_do_not():
     found = macro_run.troubles(log)
     assert found == ["Error: no such vector xtop.bl0", "doAnalyses: TRAN:  Timestep too small"]
     assert macro_run.troubles("errors = 0\ngmin_s = 1e-15\nr1_b0 = 0.6") == []
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_only_a_transient_from_uic_skips_the_operating_point():
+    assert not macro_run.solves_operating_point("nokit deck\n.control\ntran 100n 1m 0 0.2u uic\n.endc\n")
+    assert not macro_run.solves_operating_point("nokit deck\n.tran 1u 2m UIC\n.end\n")
+    assert macro_run.solves_operating_point("nokit deck\n.control\ntran 20u 0.002 0 20u\n.endc\n")
+    assert macro_run.solves_operating_point("nokit deck\n.control\nop\ntran 1u 1m uic\n.endc\n")
+    assert macro_run.solves_operating_point("nokit deck\n.control\ntran 1u 1m uic\ndc vsweep 0 1 1m\n.endc\n")
+    assert not macro_run.solves_operating_point("nokit deck\n.options reltol=1e-4\nmeas tran x find v(a) at=1u\n")
+
+
+def test_a_deck_with_an_operating_point_fails_on_the_fallback():
+    deck = "nokit deck\n.control\ntran 20u 0.002 0 20u\n.endc\n"
+    macro_run.check_operating_point(deck, os.path.join(CASES, "oplog_clean.log"))
+    for name in ("oplog_fallback.log", "oplog_transient_op.log", "oplog_empty.log", "oplog_absent.log"):
+        with pytest.raises(MeasureError):
+            macro_run.check_operating_point(deck, os.path.join(CASES, name))
+
+
+def test_a_deck_from_uic_is_not_held_to_its_log():
+    macro_run.check_operating_point("nokit deck\n.control\ntran 1u 1m 0 1u uic\n.endc\n",
+                                    os.path.join(CASES, "oplog_absent.log"))

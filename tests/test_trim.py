@@ -5,10 +5,36 @@ import sys
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import trim  # noqa: E402
+from oplog import OperatingPointError  # noqa: E402
 
+BLOCKS = ["haisram6_bitcell", "haisram6_rails", "haisram6_colio", "haisram6_inlatch", "haisram6_wellbias",
+          "haisram6_decoder", "haisram6_timing", "haisram6_ftbias"]
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def kit(text=""):
+    return trim.Kit(text + read(os.path.join(CASES, "trim_kit.spice")), os.path.join(CASES, "trim_kit.lib"))
+
+
+def present_netlist():
+    """The listed blocks as signoff gathers them, without the top."""
+    return "\n".join(read(os.path.join(ROOT, "cells", f"{block}.spice")) for block in BLOCKS)
+
+
+def new_netlist():
+    return read(os.path.join(CASES, "trim_new_ports.spice"))
+
+
+# search result
 
 def test_first_passing_code_plus_one():
     assert trim.choose_code([False, False, True]) == 3
@@ -37,13 +63,14 @@ def test_search_row_holds_the_checkerboard_of_bit_zero():
 
 def test_without_a_corner_the_bench_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "trim.py")],
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "trim.py")],
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
+    assert "trim_code" not in result.stdout
 
 
 def search_blocks():
-    accesses = trim.Slice(trim.initial_data(), trim.driven_rows([0]))
+    accesses = trim.Sequence(trim.initial_data(), trim.driven_rows([0]))
     return accesses, trim.search_accesses(accesses)
 
 
@@ -96,36 +123,228 @@ def test_search_with_a_missing_read_fails():
         trim.judge_search(blocks, values, 0.6)
 
 
-def test_the_run_pauses_on_reads_that_match_their_bits(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "0.6")
+def test_largest_ftb_keeps_the_search_and_the_verification_apart():
+    values = {"ftb3": 0.2, "ftb9": 0.3, "vftb12": 0.1, "vftb14": 0.15, "r4": 0.6}
+    assert trim.largest_ftb(values, 0) == 0.3
+    assert trim.largest_ftb(values, 0, 5) == 0.2
+    assert trim.largest_ftb(values, 12, prefix="v") == 0.15
+    assert trim.largest_ftb(values, 13, prefix="v") == 0.15
+    assert trim.largest_ftb(values, 15, prefix="v") is None
+
+
+def test_a_row_without_a_driver_is_refused():
+    accesses = trim.Sequence(trim.initial_data(), {15})
+    with pytest.raises(trim.MeasureError):
+        accesses.access(3, 2, write=1)
+
+
+# one run for the search and the verification
+
+def level_at(points, time):
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return level
+
+
+def test_each_verification_takes_over_the_pins_without_a_step():
+    plan = trim.Plan([0], untrimmed=False)
+    decisions = trim.decisions_of(plan.blocks)
+    assert len(plan.verifications) == len(plan.blocks)
+    for code, (start, branch) in enumerate(plan.verifications):
+        decided = decisions[code][0]
+        assert start == plan.blocks[code][1] + 1
+        moved = False
+        for pin, points in plan.search.stimulus.levels.items():
+            assert level_at(branch.stimulus.levels[pin], decided) == level_at(points, decided), (code, pin)
+            own = [when for when, _ in branch.stimulus.levels[pin] if when > decided]
+            assert not own or min(own) >= trim.edge_time(start - 1) + trim.SETUP - 1e-12
+            moved |= branch.stimulus.levels[pin] != points
+        assert moved
+        found = trim.choose_code([False] * code + [True])
+        assert level_at(branch.stimulus.levels["ft0"], branch_time(branch, start)) == found & 1
+        assert level_at(branch.stimulus.levels["ft2"], branch_time(branch, start)) == (found >> 2) & 1
+        assert all(check["name"].startswith("v") for check in branch.checks)
+        assert min(time for time, _ in branch.measures) > decided
+
+
+def branch_time(branch, cycle):
+    return trim.edge_time(cycle - 1) + trim.SETUP + 1e-6
+
+
+def test_the_run_pauses_after_every_code_and_switches_at_the_first_pass():
+    plan = trim.Plan([0], untrimmed=False)
+    control = plan.control(0.6)
+    zero, one = plan.blocks[0][2]
+    assert f"if ({zero['name']} lt 0.3) and ({one['name']} gt 0.3)" in control
+    assert sum(line.startswith("stop when time") for line in control) == 6 + 6
+    assert sum(line == "resume" for line in control) == 5 + 6
+    for code in range(6):
+        assert control.index(f"alter vsel{code} dc = 1") > control.index(f"let passed = {code}")
+        assert f"if passed eq {code}" in control
+    # a code's reads are measured before its decision, and the next code's only after a resume
+    first_decision = control.index(f"if ({zero['name']} lt 0.3) and ({one['name']} gt 0.3)")
+    later = plan.blocks[1][2][0]["name"]
+    measured = next(index for index, line in enumerate(control) if line.startswith(f"meas tran {later} "))
+    assert control.index(f"meas tran {one['name']} find v(dout) at=" + control[first_decision - 1].split("at=")[1]) \
+        < first_decision < control.index("resume") < measured
+    assert control.index('echo "search_passed = $&passed"') < control.index("if passed eq 0")
+
+
+def test_the_deck_is_one_gear_run_with_node_sets(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
-    monkeypatch.setattr(trim, "kit_cell", lambda name: [])
-    monkeypatch.setattr(trim, "slice_lines", lambda driven: [])
-    accesses, blocks = search_blocks()
-    deck = accesses.deck(trim.initial_data(), trim.decisions_of(blocks)[:-1])
-    control = deck[deck.index(".control"):]
-    zero, one = blocks[0][2]
-    assert f"if ({zero['name']} lt 0.3) and ({one['name']} gt 0.3)" in control
-    assert control.count("stop when time") == 5
-    assert control.count("resume") == 5
-    # the reads of a code are measured before its decision, and a later code's only after a resume
-    assert control.index(f"meas tran {one['name']} ") < control.index(f"if ({zero['name']} lt")
-    later = blocks[1][2][0]["name"]
-    assert control.index("resume") < control.index(f"meas tran {later} ")
+    monkeypatch.setattr(trim, "kit_cell", lambda name: [f".subckt {name} A VGND VNB VPB VPWR Y", ".ends"])
+    circuit = trim.Slice(present_netlist(), trim.driven_rows([0]), kit(present_netlist()))
+    deck = trim.Plan([0], untrimmed=True).deck(circuit, 0.55).split("\n")
+    assert deck[0].startswith("haisram6 trim")
+    assert ".option method=gear" in deck
+    assert sum(line.startswith("tran ") for line in deck) == 1
+    assert sum(line.startswith(".nodeset") for line in deck) > 100
+    assert ".nodeset v(vnwp)=0.31" in deck
+    saved = next(line for line in deck if line.startswith(".save")).split()
+    assert "v(dout)" in saved and "v(ftb)" in saved and "v(xcol.xcell15.q)" in saved
+    assert len(saved) == 1 + 2 + 16
+    assert "bs_we s_we 0 v = v(s_we_0) + v(sel0)*(v(s_we_1)-v(s_we_0))" in " ".join(deck)
 
 
-DECODER = os.path.join(HERE, "..", "cells", "haisram6_decoder.spice")
+def fake_values(plan, passing, verify_errors=0, vdd=0.6):
+    values = {}
+    for code, (first, _, checks) in enumerate(plan.blocks[:passing + 1 if passing >= 0 else None]):
+        values[f"ftb{first + 1}"] = 0.05 * (code + 1)
+        for check in checks:
+            good = code == passing
+            values[check["name"]] = (int(check["expect"]) if good else 1 - int(check["expect"])) * vdd
+    for check in plan.default:
+        values[check["name"]] = int(check["expect"]) * vdd
+    if passing >= 0:
+        start, branch = plan.verifications[passing]
+        for index, check in enumerate(branch.checks):
+            wrong = index < verify_errors
+            values[check["name"]] = (1 - int(check["expect"]) if wrong else int(check["expect"])) * vdd
+        values[f"vftb{start}"] = 0.08
+        values[f"vftb{start + 2}"] = 0.09
+    values["search_passed"] = passing
+    return values
 
 
-def decoder_lines():
-    with open(DECODER) as netlist:
-        return trim.subcircuit(netlist.read(), "haisram6_decoder")
+@pytest.fixture
+def bench(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.6")
+    monkeypatch.setattr(trim, "Slice", lambda *args, **keywords: None)
+    monkeypatch.setattr(trim.Plan, "deck", lambda self, circuit, vdd: "")
+
+    def use(passing, verify_errors=0, error=None, untrimmed=True):
+        def simulate(name, text):
+            if error:
+                raise error
+            plan = trim.Plan([0], untrimmed)
+            return fake_values(plan, passing, verify_errors)
+        monkeypatch.setattr(trim, "simulate", simulate)
+        monkeypatch.setattr(trim, "read_netlist", lambda path: "")
+        monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    return use
+
+
+def test_the_verification_of_the_passing_code_gives_the_figures(bench):
+    bench(2)
+    found, (errors, margin, ftb), default = trim.run([0], untrimmed=True)
+    assert found == 3
+    assert errors == 0 and margin == pytest.approx(0.3)
+    assert ftb == pytest.approx(0.09)
+    assert default == (0, pytest.approx(0.3))
+    bench(0, verify_errors=2)
+    found, (errors, _, _), _ = trim.run([0], untrimmed=True)
+    assert found == 1 and errors == 2
+
+
+def test_no_pass_gives_the_strongest_codes_figures(bench):
+    bench(-1)
+    found, (errors, _, ftb), _ = trim.run([0], untrimmed=True)
+    assert found == trim.FAILED_CODE
+    assert errors == 2
+    assert ftb == pytest.approx(0.3)
+
+
+def test_a_run_that_switched_after_another_code_fails(bench, monkeypatch):
+    bench(1)
+    original = trim.simulate
+
+    def shifted(name, text):
+        values = original(name, text)
+        values["search_passed"] = 2
+        return values
+    monkeypatch.setattr(trim, "simulate", shifted)
+    with pytest.raises(trim.MeasureError):
+        trim.run([0], untrimmed=True)
+
+
+def test_a_fallback_fails_the_bench_and_says_so(bench, monkeypatch, capsys):
+    bench(1, error=OperatingPointError("the operating point of trim.log did not converge"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setattr(trim, "take_slot", lambda pool, count: None)
+    assert trim.main() == 1
+    output = capsys.readouterr()
+    assert "op_converged = 0" in output.out and "trim_code" not in output.out
+    assert "did not converge" in output.err
+
+
+def test_a_converged_run_prints_its_figures(bench, monkeypatch, capsys):
+    bench(4, untrimmed=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setattr(trim, "take_slot", lambda pool, count: None)
+    assert trim.main() == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[:3] == ["op_converged = 1", "trim_code = 5", "rows_verified = 1"]
+    assert "write_ok = 1" in lines and "ftb_mv = 90.00" in lines
+
+
+# the slice's blocks from the top netlist
+
+def test_the_blocks_come_from_the_present_top():
+    top = trim.subcircuit(read(os.path.join(ROOT, "cells", "haisram6.spice")), "haisram6")
+    lines = {line.split()[0]: line for line in trim.top_blocks(top)}
+    assert sorted(lines) == ["xdec", "xftbias", "xio0", "xtiming", "xwell"]
+    assert lines["xio0"] == "xio0 bl dq0 dqb0 pdis wde wdeb rde rdeb dout vnwp vdd 0 haisram6_colio"
+    assert lines["xdec"].endswith(" wlb15 vnwp vdd 0 haisram6_decoder_slice")
+    assert " pul " in lines["xtiming"] and " vss " not in lines["xtiming"]
+
+
+def test_the_blocks_follow_the_new_ports():
+    lines = {line.split()[0]: line for line in trim.top_blocks(trim.subcircuit(new_netlist(), "haisram6"))}
+    assert lines["xtiming"] == ("xtiming clk wq hold_en pd0 pd1 ftb go wrp wrpb wde wdeb rde rdeb kon konb pdis hld "
+                                "hldb len lenb vnwp vdd 0 haisram6_timing")
+    assert lines["xio0"] == "xio0 bl dq0 dqb0 pdis wde wdeb rde rdeb kon konb dout vnwp vdd 0 haisram6_colio"
+    assert lines["xdec"].startswith("xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq go wl0 ")
+
+
+def test_a_top_without_one_of_the_blocks_is_refused():
+    top = trim.subcircuit(new_netlist(), "haisram6")
+    with pytest.raises(trim.MeasureError):
+        trim.top_blocks([line for line in top if not line.startswith("xftbias ")])
+    doubled = top[:-1] + ["xtiming2 " + next(line for line in top if line.startswith("xtiming "))[8:]] + top[-1:]
+    with pytest.raises(trim.MeasureError):
+        trim.top_blocks(doubled)
+
+
+def test_the_top_comes_from_the_netlist_where_it_is():
+    assert " go " in " ".join(trim.top_netlist(new_netlist()))
+    assert " pul " in " ".join(trim.top_netlist(present_netlist()))
+
+
+# the decoder's rows that the slice leaves out
+
+def present_decoder():
+    return trim.subcircuit(read(os.path.join(ROOT, "cells", "haisram6_decoder.spice")), "haisram6_decoder")
+
+
+def loads(lines):
+    return {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines if line.startswith("cslice_")}
 
 
 def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
-    lines = trim.decoder_slice(decoder_lines(), {0, 15})
+    lines = trim.decoder_slice(present_decoder(), {0, 15}, kit(), prune=False)
     assert lines[0].startswith(".subckt haisram6_decoder_slice ")
     assert lines[-1] == ".ends haisram6_decoder_slice"
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
@@ -138,27 +357,139 @@ def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
 
 
 def test_slice_decoder_holds_idle_rows_off_and_keeps_their_load():
-    lines = trim.decoder_slice(decoder_lines(), {15})
+    lines = trim.decoder_slice(present_decoder(), {15}, kit(), prune=False)
     ties = [line.split() for line in lines if line.startswith("rslice_")]
     assert ["rslice_wlb3", "wlb3", "vdd", "1k"] in ties and ["rslice_wl3", "wl3", "vss", "1k"] in ties
     assert len(ties) == 30
-    loads = {line.split()[1]: float(line.split()[3].rstrip("f")) for line in lines if line.startswith("cslice_")}
+    found = loads(lines)
     # fifteen rows of nand3_4 and nand4_4 inputs on clk, about 17 fF a row
-    assert loads["clk"] == pytest.approx(15 * 17.122, rel=1e-3)
-    assert loads["wq"] == pytest.approx(15 * 8.739, rel=1e-3)
+    assert found["clk"] == pytest.approx(15 * 17.122, rel=1e-3)
+    assert found["pul"] == pytest.approx(15 * (8.587 + 8.472), rel=1e-3)
+    assert found["wq"] == pytest.approx(15 * 8.739, rel=1e-3)
+    # the row select of a row left out keeps its inv_4 and carries the drivers' inputs
+    assert found["row3"] == pytest.approx(8.776 + 8.533, rel=1e-3)
+    assert "row15" not in found and "wlx3" not in found
+
+
+def test_pruned_decoder_drops_the_row_selects_and_keeps_their_load_on_the_latches():
+    lines = trim.decoder_slice(present_decoder(), {0, 15}, kit())
+    cells = [line.split()[-1] for line in lines if line.startswith("x")]
+    assert cells.count("sky130_fd_sc_hd__nand4_1") == 2 and cells.count("sky130_fd_sc_hd__inv_4") == 2
+    names = {line.split()[0] for line in lines if line.startswith("x")}
+    assert names == {"xsel0", "xsel15", "xrow0", "xrow15", "xwlb0", "xwlb15", "xwlx0", "xwlx15", "xwl0", "xwl15"}
+    found = loads(lines)
+    assert found["clk"] == pytest.approx(14 * 17.122, rel=1e-3)
+    # each address line feeds eight row selects, seven of them left out, on pins that differ by row
+    assert 7 * 2.29 < found["a0"] < 7 * 2.40 and 7 * 2.29 < found["ab3"] < 7 * 2.40
+    assert not any(net.startswith(("row", "rowb")) for net in found)
+
+
+def test_pruned_decoder_with_the_new_ports():
+    decoder = trim.subcircuit(new_netlist(), "haisram6_decoder")
+    lines = trim.decoder_slice(decoder, {0, 15}, kit())
+    names = {line.split()[0] for line in lines if line.startswith("x")}
+    assert names == {f"{prefix}{row}" for prefix in ("xsel", "xrow", "xrws", "xrw", "xwlb", "xwlx", "xwl")
+                     for row in (0, 15)}
+    found = loads(lines)
+    assert found["go"] == pytest.approx(14 * (8.537 + 8.537), rel=1e-3)
+    assert found["wq"] == pytest.approx(14 * 2.324, rel=1e-3)
+    assert set(found) == {"go", "wq"} | {f"a{bit}" for bit in range(4)} | {f"ab{bit}" for bit in range(4)}
+    assert len([line for line in lines if line.startswith("rslice_")]) == 28
+
+
+def test_decoder_with_the_new_ports_unpruned_loads_its_inner_selects():
+    decoder = trim.subcircuit(new_netlist(), "haisram6_decoder")
+    found = loads(trim.decoder_slice(decoder, {15}, kit(), prune=False))
+    assert found["go"] == pytest.approx(15 * 2 * 8.537, rel=1e-3)
+    assert found["row4"] == pytest.approx(8.83, rel=1e-3)
+    assert found["rw4"] == pytest.approx(8.83, rel=1e-3)
+    assert "wq" not in found
 
 
 def test_slice_decoder_refuses_a_damaged_decoder():
-    lines = decoder_lines()
+    lines = present_decoder()
     with pytest.raises(trim.MeasureError):
-        trim.decoder_slice([line for line in lines if not line.startswith("xwlx7 ")], {15})
+        trim.decoder_slice([line for line in lines if not line.startswith("xwlx7 ")], {15}, kit())
     with pytest.raises(trim.MeasureError):
-        trim.decoder_slice(lines[1:], {15})
+        trim.decoder_slice(lines[1:], {15}, kit())
     with pytest.raises(trim.MeasureError):
         trim.subcircuit("\n".join(lines), "haisram6_timing")
-
-
-def test_a_row_without_a_driver_is_refused():
-    accesses = trim.Slice(trim.initial_data(), {15})
     with pytest.raises(trim.MeasureError):
-        accesses.access(3, 2, write=1)
+        trim.decoder_slice([line.replace("sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__buf_16") for line in lines],
+                           {15}, kit())
+
+
+def test_a_kit_cell_with_the_wrong_port_count_is_refused():
+    lines = present_decoder()
+    damaged = [line.replace(" vss vss vnwp vdd wlx3 ", " vss vnwp vdd wlx3 ") for line in lines]
+    with pytest.raises(trim.MeasureError):
+        trim.decoder_slice(damaged, {15}, kit())
+
+
+def test_liberty_pins_and_their_direction():
+    pins = kit().pins("sky130_fd_sc_hd__nand4_4")
+    assert pins["D"] == ("input", pytest.approx(8.739))
+    assert pins["A"][1] < pins["D"][1]
+    assert pins["Y"][0] == "output"
+    with pytest.raises(trim.MeasureError):
+        trim.Kit("", os.path.join(CASES, "trim_absent.lib")).pins("sky130_fd_sc_hd__nand4_4")
+
+
+# node sets
+
+def present_slice():
+    text = present_netlist()
+    return trim.Slice(text, trim.driven_rows([0]), kit(text))
+
+
+def nodesets(circuit, data=None):
+    lines = trim.idle_nodesets(circuit, trim.idle_levels(), data or trim.initial_data(), 0.55)
+    found = {}
+    for line in lines:
+        node, value = line[len(".nodeset v("):].split(")=")
+        found[node] = value
+    return found
+
+
+def test_node_sets_state_the_cells_rails_and_enables():
+    found = nodesets(present_slice())
+    assert found["xcol.xcell3.q"] == "{1*vdd}" and found["xcol.xcell3.qb"] == "{0*vdd}"
+    assert found["xcol.xcell4.q"] == "{0*vdd}"
+    assert found["xcol.vvdd"] == "{1*vdd}" and found["xcol.vgnd"] == "{0*vdd}"
+    assert found["wl15"] == "{0*vdd}" and found["wlb15"] == "{1*vdd}" and found["bl"] == "{0*vdd}"
+    assert found["hld"] == "{0*vdd}" and found["hldb"] == "{1*vdd}" and found["ftb"] == "{0*vdd}"
+    assert found["vnwp"] == "0.31"
+
+
+def test_node_sets_follow_the_stored_data_in_both_orders():
+    data = {row: 1 - row % 2 for row in range(16)}
+    found = nodesets(present_slice(), data)
+    assert found["xcol.xcell3.q"] == "{0*vdd}" and found["xcol.xcell4.q"] == "{1*vdd}"
+
+
+def test_node_sets_take_the_idle_levels_onto_the_slice():
+    found = nodesets(present_slice())
+    levels = trim.idle_levels()
+    assert found["xtiming.rwlbon"] == f"{{{levels['xtop.xtiming.rwlbon']}*vdd}}"
+    assert found["xio0.keep"] == f"{{{levels['xtop.xio0.keep']}*vdd}}"
+    assert found["c1"] == "{1*vdd}" and found["cb1"] == "{0*vdd}" and found["wq"] == "{0*vdd}"
+    # held or absent in the slice: hold levels, pins, other columns, the search and the rows left out
+    assert not [node for node in found if node.startswith(("xftbias.", "xio1", "xtrim", "xarr", "own"))]
+    assert "xdec.rowb0" in found and "xdec.rowb3" not in found and "xdec.wlx3" not in found
+    assert "xtiming.pk" not in found
+
+
+def test_node_sets_need_the_column():
+    circuit = present_slice()
+    circuit.instances = [line for line in circuit.instances if not line.startswith("xcol ")]
+    with pytest.raises(trim.MeasureError):
+        nodesets(circuit)
+
+
+def test_node_names_are_checked_through_the_hierarchy():
+    circuit = present_slice()
+    assert circuit.has_node("xtiming.xrload0.q")
+    assert circuit.has_node("xcol.xcell7.qb")
+    assert not circuit.has_node("xtiming.xrload0.nowhere")
+    assert not circuit.has_node("xdec.wlx3")
+    assert circuit.has_node("xdec.wlx15")
