@@ -116,36 +116,82 @@ def idle_levels():
     return levels
 
 
-def stated_state(hold=False, idle=True):
-    """Initial conditions of every node that a transient from uic must not find at 0 V with clk low.
+# idle levels of the enables and replica nodes, by the name each has in the top netlist or the timing block;
+# a node marked kept must exist, and the others are stated only while the netlist still has them
+TOP_IDLE = (("pdis", 1, True), ("len", 1, True), ("rde", 0, True), ("rdeb", 1, True), ("pul", 1, False),
+            ("lenb", 0, False), ("wrp", 0, False), ("wrpb", 1, False), ("wde", 0, False), ("wdeb", 1, False))
+TIMING_IDLE = (("rwlb", 1, True), ("rwl", 0, True), ("rs", 0, True), ("rwlx", 1, False), ("pulx", 1, False),
+               ("done", 0, False), ("wrq", 0, False), ("wrqb", 1, False), ("wvvdd", 1, False), ("wvgnd", 0, False),
+               ("wbl", 0, False), ("zrq", 1, False), ("zrqb", 0, False), ("zvvdd", 1, False), ("zvgnd", 0, False),
+               ("zbl", 0, False))
+NETLISTS = {"xtop.": "haisram6.spice", "xtop.xtiming.": "haisram6_timing.spice", "xtop.xdec.": "haisram6_decoder.spice"}
 
-    Rails at the supply, bitlines pre-discharged, every row and the replica row off, and the pulse logic
-    idle, so no row opens while the rest of the macro charges up from 0 V. With hold, the hold enables
-    start asserted, and the rails droop from the supply to their hold levels.
+
+def netlist_nodes(prefix):
+    """Every name on the element lines of one block, which holds all of its nodes."""
+    path = os.path.join(os.path.dirname(HERE), "cells", NETLISTS[prefix])
+    names = set()
+    with open(path) as netlist:
+        for line in netlist:
+            if line.startswith(("*", ".")) or not line.strip():
+                continue
+            names.update(token.lower() for token in line.split()[1:] if "=" not in token)
+    return names
+
+
+def block_of(node):
+    """The block whose own node this is, or None for a node deeper than the blocks in NETLISTS."""
+    prefix, _, name = node.rpartition(".")
+    prefix += "."
+    return (prefix, name) if prefix in NETLISTS else None
+
+
+def missing_nodes(nodes, present):
+    """Nodes of the blocks in NETLISTS that the netlists do not have."""
+    return sorted(node for node in nodes if block_of(node) and block_of(node)[1] not in present[block_of(node)[0]])
+
+
+def stated_state(hold=False, idle=True, start="op"):
+    """Initial conditions that hold the macro idle with clk low.
+
+    Rails at the supply, bitlines pre-discharged, every row and the replica row off, the pulse logic idle and,
+    with idle, every other node at its level from benches/idle_state.txt. With hold, the hold enables start
+    asserted. With start "op" ngspice clamps these nodes while it solves the operating point, and vnwp gets a
+    nodeset only, so that it settles at its own level at each corner.
     """
     levels = {}
     for column in range(BITS):
         levels[f"xtop.xarr.xcol{column}.vvdd"] = 1
         levels[f"xtop.xarr.xcol{column}.vgnd"] = 0
         levels[f"xtop.bl{column}"] = 0
+    present = {prefix: netlist_nodes(prefix) for prefix in NETLISTS}
     for row in range(ROWS):
         levels[f"xtop.wlb{row}"] = 1
-        levels[f"xtop.xdec.wlx{row}"] = 1
         levels[f"xtop.wl{row}"] = 0
-    for node, level in (("rwlb", 1), ("rwlx", 1), ("rwl", 0), ("pulx", 1), ("done", 0), ("wrq", 0), ("wrqb", 1),
-                        ("wvvdd", 1), ("wvgnd", 0), ("wbl", 0), ("zrq", 1), ("zrqb", 0), ("zvvdd", 1),
-                        ("zvgnd", 0), ("zbl", 0)):
-        levels[f"xtop.xtiming.{node}"] = level
-    for node, level in (("pul", 1), ("pdis", 1), ("len", 1), ("lenb", 0), ("wrp", 0), ("wrpb", 1), ("wde", 0),
-                        ("wdeb", 1), ("rde", 0), ("rdeb", 1), ("hld", int(hold)), ("hldb", 1 - int(hold))):
-        levels[f"xtop.{node}"] = level
+        if f"wlx{row}" in present["xtop.xdec."]:
+            levels[f"xtop.xdec.wlx{row}"] = 1
+    for prefix, table in (("xtop.", TOP_IDLE), ("xtop.xtiming.", TIMING_IDLE)):
+        for name, level, kept in table:
+            if name in present[prefix]:
+                levels[prefix + name] = level
+            elif kept:
+                raise ValueError(f"{prefix}{name} is stated but not in the netlist")
+    levels["xtop.hld"] = int(hold)
+    levels["xtop.hldb"] = 1 - int(hold)
     # every other node at its idle level, so that no register starts metastable and the nodes that rise to
     # vdd at the start do not couple vnwp away from its level
     if idle:
-        levels = idle_levels() | levels
-    # the well bias settles from 0 V in about 0.6 ms at slow, longer than a search, so vnwp starts near its level
-    well = [f".ic v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
-    return [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()] + well
+        table = idle_levels()
+        stale = missing_nodes(table, present)
+        if stale:
+            raise ValueError(f"idle_state.txt names {len(stale)} nodes that the netlist lacks ({stale[0]} ...); "
+                             "run make idle-state")
+        levels = table | levels
+    lines = [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()]
+    # from uic the well bias needs about 0.6 ms at slow to settle, longer than a search, so vnwp starts near it
+    if start == "uic":
+        return lines + [f".ic v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
+    return lines + [f".nodeset v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
 
 
 class Deck:
@@ -155,7 +201,13 @@ class Deck:
         self.measures = []
         self.checks = []
         self.saves = set()
+        self.waves = set()
         self.control = []
+
+    def record(self, *nodes):
+        """Nodes written to waves.raw in the run folder for the timing figures."""
+        self.waves.update(nodes)
+        self.saves.update(nodes)
 
     def probe(self, name, node, time, kind="bit", expect=""):
         self.measures.append(f".meas tran {name} find v({node}) at={time:.9g}")
@@ -169,6 +221,8 @@ class Deck:
         # the analysis runs inside .control, since ngspice -b runs a .tran card a second time after .endc
         lines += ["", f".save {' '.join('v(' + node + ')' for node in sorted(self.saves))} i(vdd)",
                   ".control", "set num_threads=1", f"tran {step} {stop:.9g} 0 {largest} {start}".rstrip()]
+        if self.waves:
+            lines.append(f"write waves.raw {' '.join('v(' + node + ')' for node in sorted(self.waves))}")
         lines += self.control
         lines += [".endc", ".end", ""]
         with open(os.path.join(HERE, f"{stem}.sp"), "w") as deck:
@@ -217,10 +271,14 @@ class Sequencer:
             self.data(time, write)
         if trim_start is not None:
             self.deck.stimulus.set("trim_start", time, trim_start)
+        self.deck.checks.append({"name": f"e{self.cycle}", "kind": "edge",
+                                 "expect": f"{edge_time(self.cycle) + EDGE / 2:.9g}"})
         if expect is not None:
             sample = edge_time(self.cycle + 1) - SETUP
             for bit, value in enumerate(expect):
                 self.deck.probe(f"r{self.cycle}_b{bit}", f"dout{bit}", sample, expect=value)
+            self.deck.checks.append({"name": f"read{self.cycle}", "kind": "read",
+                                     "expect": f"e{self.cycle}:{''.join(str(value) for value in expect)}"})
         self.cycle += 1
 
     def clock(self):
@@ -269,14 +327,14 @@ def function_deck():
         deck.probe(f"trim_code{bit}_end", f"trim_code{bit}", stop - SETUP, kind=None)
     deck.checks.append({"name": "trim_code0_end trim_code1_end trim_code2_end", "kind": "not7", "expect": ""})
 
+    deck.record("clk", "xtop.vnwp", "xtop.len", "xtop.rde", *[f"xtop.wlb{row}" for row in range(ROWS)], *[f"dout{bit}" for bit in range(BITS)])
     body = macro_lines(ft_from_trim=True) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload(data) + ["", "* idle macro"] + stated_state(hold=True)
     # a step of 1 us can jump across the end of a write pulse and swap every cell of a column
-    # uic, since the operating point at slow had not converged after 28 minutes
     # trapezoidal integration rang at the end of the last read at tt and flipped all eight dout keepers
     # holding 1 within one step; gear gave the same value for every other figure of the deck
     body = low_gmin(deck, body) + [".option method=gear"]
-    deck.write("function", body, stop, largest="0.2u", start="uic")
+    deck.write("function", body, stop, largest="0.2u")
     return sequence.cycle
 
 
@@ -291,7 +349,6 @@ def read_access_deck():
     for index, row in enumerate((0, 15, 0, 15, 0)):
         cycle = sequence.cycle
         sequence.access(row, expect=data[row])
-        deck.checks.append({"name": f"e{cycle}", "kind": "edge", "expect": f"{edge_time(cycle) + EDGE / 2:.9g}"})
         if index == 0:
             previous = data[row]
             continue
@@ -309,8 +366,8 @@ def read_access_deck():
     stop = edge_time(sequence.cycle) + PERIOD / 2
     body = macro_lines(ft_from_trim=False) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload({row: bits for row, bits in data.items()}) + ["", "* idle macro"] + stated_state()
-    deck.saves.update(f"dout{bit}" for bit in range(BITS))
-    deck.write("read_access", low_gmin(deck, body), stop, largest="0.2u", start="uic")
+    deck.record("clk", "xtop.vnwp", "xtop.rde", *[f"dout{bit}" for bit in range(BITS)])
+    deck.write("read_access", low_gmin(deck, body), stop, largest="0.2u")
 
 
 def average_current_deck():
@@ -331,7 +388,8 @@ def average_current_deck():
     supply_current(deck, edge_time(start_cycle), stop)
     body = macro_lines(ft_from_trim=False) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload({row: checkerboard(row) for row in range(ROWS)}) + ["", "* idle macro"] + stated_state()
-    deck.write("average_current", low_gmin(deck, body), stop, start="uic")
+    deck.record("clk", "xtop.vnwp")
+    deck.write("average_current", low_gmin(deck, body), stop)
 
 
 def standby_deck(stem, hold):
@@ -350,7 +408,7 @@ def standby_deck(stem, hold):
             deck.probe(f"{rail}{column}_b", node, HOLD_STOP, kind=None)
     supply_current(deck, HOLD_STOP - HOLD_SPAN, HOLD_STOP)
     body = macro_lines(ft_from_trim=False) + ["", "* clock held low", "vs_clk s_clk 0 0", "rs_clk s_clk clk 1k"]
-    body += ["", "* stored data"] + preload(data) + ["", "* idle macro"] + stated_state(hold)
+    body += ["", "* stored data"] + preload(data) + ["", "* idle macro"] + stated_state(hold, start="uic")
     hold_run(deck, stem, body)
 
 
@@ -377,7 +435,7 @@ def retention_deck():
         for bit in range(BITS):
             deck.probe(f"s{row}_b{bit}", cell_node(row, bit), HOLD_STOP, expect=data[row][bit])
     body = macro_lines(ft_from_trim=False) + ["", "* clock held low", "vs_clk s_clk 0 0", "rs_clk s_clk clk 1k"]
-    body += ["", "* stored data"] + preload(data) + ["", "* idle macro"] + stated_state(hold=True)
+    body += ["", "* stored data"] + preload(data) + ["", "* idle macro"] + stated_state(hold=True, start="uic")
     hold_run(deck, "retention", body)
 
 

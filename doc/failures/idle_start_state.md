@@ -11,7 +11,7 @@ edge.
 
 ## Cause
 
-The transient starts with `uic` from a stated state that gave initial conditions to the cells, rails,
+The transient started with `uic` from a stated state that gave initial conditions to the cells, rails,
 bitlines, wordlines and enables only. Every other node started at 0 V. In the first nanosecond the kit
 cells' outputs and internal nodes that settle at VDD charged up, and their junction and gate capacitance
 to the n-wells lifted vnwp by about 0.28 V. At 0 C the well bias carries picoamperes, so vnwp took the
@@ -20,28 +20,47 @@ search started with both nodes of each latch at 0 V, their metastable point, and
 it 25 us later (a 25 us start of the function deck at slow saving every node left 783 nodes between 10 and
 90 % of VDD, among them every search output).
 
+Stating the idle level of every node (below) fixed the registers but not vnwp. vnwp still stood at about
+0.49 V one nanosecond into the function bench at slow, and the bench gave 73 errors at slow and 40 at sf
+(sign-off run, schematic). The kit's transistor models switch on their body resistor network (rbodymod 1),
+so every MOSFET has internal body nodes that hold its junction capacitances. ngspice gives no initial
+condition to those nodes (`.ic` on them is ignored as a node that does not exist), so with `uic` they start
+at 0 V, every source junction on VDD starts forward-biased by the whole supply, and the wells charge
+towards VDD in the first nanosecond. A lone pfet_01v8 on a well node with an `.ic` of 0.31 V showed the
+same thing: 0.86 V after 1 ns with `uic`, and 0.31 V without it.
+
 ## Fix
 
-benches/gen_idle_state.py runs the idle macro at tt with the clock low and trim_start and hold_en high
-for 24 us, and writes the level of every node that ends within 10 % of a rail to benches/idle_state.txt
-(1002 nodes). `stated_state` in benches/gen_benches.py adds these levels as initial conditions to every
-whole-macro deck, except the array's data and rails, the hold enables and vnwp, which each bench sets
-itself. `make idle-state` writes the table again after a change of the netlists.
+The function, read_access and average_current benches no longer use `uic`. ngspice solves their operating
+point with every stated node clamped at its `.ic`, so the internal body nodes come out of the solve and
+nothing charges at the start of the transient. vnwp gets a `.nodeset` only, so the solve puts it at its own
+level at each corner instead of one stated level for all five.
 
-This fixes the registers but not vnwp. With the idle levels, gear and the well bias of the wide diode and
-sink, vnwp still stood at about 0.49 V one nanosecond into the function bench at slow and fell only to 0.42
-V within four cycles, and the bench gave 73 errors at slow and 40 at sf (sign-off run, schematic). The kit's
-transistor models switch on their body resistor network (rbodymod 1), so every MOSFET has internal body
-nodes that hold its junction capacitances. ngspice gives no initial condition to those nodes (`.ic` on
-them is ignored as a node that does not exist), so with `uic` they start at 0 V, every source junction on
-VDD starts forward-biased by the whole supply, and the wells charge towards VDD in the first nanosecond. A
-lone pfet_01v8 on a well node with an `.ic` of 0.31 V showed the same thing: 0.86 V after 1 ns with `uic`,
-and 0.31 V without it, where ngspice solves the operating point with the `.ic` nodes clamped.
+The stated nodes are the stored words, both rails of every column at the supply, every bitline at VSS,
+every wordline off with the decoder's wl drivers idle, the replica row off, the enables idle with clk low
+(`stated_state` in `benches/gen_benches.py`), and every other node at its idle level from
+`benches/idle_state.txt`. benches/gen_idle_state.py writes that table from the idle macro at tt with the
+clock low and trim_start and hold_en high (24 us from `uic`, every node that ends within 10 % of a rail,
+1002 nodes), leaving out the array's data and rails, the hold enables and vnwp, which each bench sets
+itself. `make idle-state` writes it again after a change of the netlists, and gen_benches.py refuses a
+table that names a node of the top netlist, timing block or decoder that the netlist no longer has.
+
+The operating point converged without gmin or source stepping at tt and slow, within about 5 minutes of
+the start, and vnwp stood at its wellbias-bench level before the first edge:
+
+| Corner | vnwp in the operating point | Bias at the first edge | wellbias bench bias |
+|---|---|---|---|
+| tt | 0.3629 V | | 241.3 mV |
+| slow | 0.2761 V | | 278.7 mV |
+
+(function, each corner, schematic, `signoff sim`, run folders /tmp/macro/function_tt and
+/tmp/macro/function_slow.)
+
+A failed operating point would leave latches metastable without an error, so every post of these benches
+(`benches/measure.py`) fails and prints no figure when the log shows `Transient op started` or a failed gmin
+or source stepping.
 
 ## Open
 
-With every node given its idle level, the operating point is no longer the whole-macro solve that failed
-before (`function_slow_operating_point.md`). Without `uic` the function bench at slow reached its
-transient with vnwp at 0.31 V within nine minutes of its start (schematic, `signoff sim`,
-stopped before its end to free memory for a sign-off run). The whole-macro benches still start with `uic`,
-until a full run at each corner shows the clamped operating point converging within the bench limits.
+The hold benches (standby, retention) still start from `uic`. They run 0.5 s, so vnwp has settled long
+before their figures are taken, and the clamped operating point has not been run on them.
