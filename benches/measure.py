@@ -216,8 +216,8 @@ def cycle_times(edges, waves, vdd, rows=16):
     """Latest times from an edge to the latches reopening and to the accessed row's wlb back at 90 %.
 
     A latch enable that does not rise before the next edge is booked at that edge, and a wlb that is not back
-    by the end of the run at the end; both are lower bounds and are counted as unclosed. A row is taken as
-    accessed in the cycle in which its wlb falls through 90 %.
+    by the end of the run at the end; both are lower bounds and are counted. A row is taken as accessed in the
+    cycle in which its wlb falls through 90 %.
     """
     time, enable = wave(waves, "xtop.len")
     reopen_edges = crossings(time, enable, vdd / 2, "rise")
@@ -225,7 +225,7 @@ def cycle_times(edges, waves, vdd, rows=16):
     for row in range(rows):
         volts = wave(waves, f"xtop.wlb{row}")[1]
         lines.append((crossings(time, volts, 0.9 * vdd, "fall"), crossings(time, volts, 0.9 * vdd, "rise")))
-    reopen, back, unclosed, rowless = 0.0, 0.0, 0, 0
+    reopen, back, unclosed, open_rows, rowless = 0.0, 0.0, 0, 0, 0
     for edge, following in edges.values():
         opened = first(reopen_edges, edge, following)
         if opened is None:
@@ -239,10 +239,10 @@ def cycle_times(edges, waves, vdd, rows=16):
                 rise = first(up, fall, numpy.inf)
                 if rise is None:
                     rise = float(time[-1])
-                    unclosed += 1
+                    open_rows += 1
                 back = max(back, rise - edge)
         rowless += falls == 0
-    return reopen, back, unclosed, rowless
+    return reopen, back, unclosed, open_rows, rowless
 
 
 def read_margins(checks, edges, waves, vdd):
@@ -250,10 +250,11 @@ def read_margins(checks, edges, waves, vdd):
 
     A bit settles at its last crossing of 90 % of VDD for a 1 or 10 % for a 0 before the next edge, or at the
     edge if it already sits there. A bit that ends on the wrong side is booked at the next edge and counted.
+    A read in which rde never falls never drove dout, so its rde is booked as down at the edge and counted.
     """
     time, enable = wave(waves, "xtop.rde")
     enable_falls = crossings(time, enable, vdd / 2, "fall")
-    worst, unsettled = None, 0
+    worst, unsettled, undriven = None, 0, 0
     for check in checks:
         if check["kind"] != "read":
             continue
@@ -263,7 +264,8 @@ def read_margins(checks, edges, waves, vdd):
         edge, following = edges[edge_name]
         closed = first(enable_falls, edge, following)
         if closed is None:
-            raise MeasureError(f"rde does not fall after {edge_name}")
+            closed = edge
+            undriven += 1
         settled = edge
         for bit, value in enumerate(word):
             out = wave(waves, f"dout{bit}")[1]
@@ -280,7 +282,7 @@ def read_margins(checks, edges, waves, vdd):
         worst = margin if worst is None else min(worst, margin)
     if worst is None:
         raise MeasureError("no read listed")
-    return worst, unsettled
+    return worst, unsettled, undriven
 
 
 def main(argv=None):
@@ -344,16 +346,18 @@ def print_figure(figure, args):
         if figure == "start":
             print(f"well_bias_mv = {start_bias(edges, waves, args.vdd) * 1e3:.1f}")
         elif figure == "cycle":
-            reopen, back, unclosed, rowless = cycle_times(edges, waves, args.vdd)
+            reopen, back, unclosed, open_rows, rowless = cycle_times(edges, waves, args.vdd)
             print(f"reopen_us = {reopen * 1e6:.3f}")
             print(f"wlb_up_us = {back * 1e6:.3f}")
             print(f"cycle_us = {max(reopen, back) * 1e6:.3f}")
             print(f"unclosed_cycles = {unclosed}")
+            print(f"open_rows = {open_rows}")
             print(f"rowless_cycles = {rowless}")
         else:
-            margin, unsettled = read_margins(checks, edges, waves, args.vdd)
+            margin, unsettled, undriven = read_margins(checks, edges, waves, args.vdd)
             print(f"read_margin_us = {margin * 1e6:.3f}")
             print(f"unsettled_bits = {unsettled}")
+            print(f"undriven_reads = {undriven}")
 
 
 if __name__ == "__main__":

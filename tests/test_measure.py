@@ -235,13 +235,13 @@ def cycle_waves(first_reopen, second_reopen, first_up, second_up):
 
 def test_cycle_takes_the_latest_reopen_and_wlb_in_both_orders():
     waves = cycle_waves(18, 52, 25, 50)
-    reopen, back, unclosed, rowless = measure.cycle_times(edges_of(waves), waves, VDD)
+    reopen, back, unclosed, open_rows, rowless = measure.cycle_times(edges_of(waves), waves, VDD)
     # len rises through half vdd 0.05 us into its edge, wlb through 90 % 0.09 us into its edge
     assert reopen == pytest.approx(12.0e-6, abs=0.02e-6)
     assert back == pytest.approx(14.94e-6, abs=0.02e-6)
-    assert (unclosed, rowless) == (0, 0)
+    assert (unclosed, open_rows, rowless) == (0, 0, 0)
     waves = cycle_waves(24, 46, 20, 58)
-    reopen, back, _, _ = measure.cycle_times(edges_of(waves), waves, VDD)
+    reopen, back, _, _, _ = measure.cycle_times(edges_of(waves), waves, VDD)
     assert reopen == pytest.approx(14.0e-6, abs=0.02e-6)
     assert back == pytest.approx(17.94e-6, abs=0.02e-6)
 
@@ -250,16 +250,16 @@ def test_latches_that_stay_closed_and_a_row_left_open_are_lower_bounds():
     waves = cycle_waves(18, 52, 25, 50)
     waves["v(xtop.len)"] = signal(*pulses((18, 40.05), start_high=True))[1]
     waves["v(xtop.wlb5)"] = signal((0, VDD), (41, VDD), (41.1, 0))[1]
-    reopen, back, unclosed, rowless = measure.cycle_times(edges_of(waves), waves, VDD)
+    reopen, back, unclosed, open_rows, rowless = measure.cycle_times(edges_of(waves), waves, VDD)
     assert reopen == pytest.approx(30.0e-6, abs=0.02e-6)
     assert back == pytest.approx(100e-6 - 40.05e-6, abs=0.02e-6)
-    assert (unclosed, rowless) == (2, 0)
+    assert (unclosed, open_rows, rowless) == (1, 1, 0)
 
 
 def test_a_cycle_without_a_row_is_counted_and_a_missing_row_fails():
     waves = cycle_waves(18, 52, 25, 50)
     waves["v(xtop.wlb5)"] = signal((0, VDD))[1]
-    assert measure.cycle_times(edges_of(waves), waves, VDD)[3] == 1
+    assert measure.cycle_times(edges_of(waves), waves, VDD)[4] == 1
     del waves["v(xtop.wlb7)"]
     with pytest.raises(measure.MeasureError):
         measure.cycle_times(edges_of(waves), waves, VDD)
@@ -279,10 +279,10 @@ def read_waves(first_fall, second_fall):
 
 def test_margin_is_from_the_last_bit_at_90_or_10_percent_to_rde_falling():
     waves = read_waves(20, 50)
-    margin, unsettled = measure.read_margins(READS, edges_of(waves), waves, VDD)
+    margin, unsettled, undriven = measure.read_margins(READS, edges_of(waves), waves, VDD)
     # read0: dout1 passes 10 % at 14.8 us and rde falls at 20 us; read1: dout0 at 43.8, rde at 50
     assert margin == pytest.approx(5.2e-6, abs=0.02e-6)
-    assert unsettled == 0
+    assert (unsettled, undriven) == (0, 0)
 
 
 def test_margin_takes_the_worst_read_in_both_orders():
@@ -300,19 +300,29 @@ def test_a_bit_settling_after_rde_gives_a_negative_margin():
 def test_a_bit_that_stops_short_of_90_percent_is_unsettled():
     waves = read_waves(20, 50)
     waves["v(dout0)"] = signal((0, 0), (12, 0), (14, 0.5), (42, 0.5), (44, 0))[1]
-    margin, unsettled = measure.read_margins(READS, edges_of(waves), waves, VDD)
+    margin, unsettled, _ = measure.read_margins(READS, edges_of(waves), waves, VDD)
     assert unsettled == 1
     assert margin == pytest.approx(20e-6 - 40.05e-6, abs=0.02e-6)
 
 
-def test_garbled_reads_and_a_missing_rde_fall_fail():
+def test_a_read_without_rde_is_booked_at_its_edge():
+    waves = read_waves(20, 50)
+    waves["v(xtop.rde)"] = signal(*pulses((11, 19.95)))[1]
+    margin, unsettled, undriven = measure.read_margins(READS, edges_of(waves), waves, VDD)
+    # read1 settles at 43.8 us, 3.75 us after its edge
+    assert margin == pytest.approx(-3.75e-6, abs=0.02e-6)
+    assert (unsettled, undriven) == (0, 1)
+
+
+def test_garbled_reads_and_a_missing_dout_fail():
     waves = read_waves(20, 50)
     for expect in ("e0:1x", "e0:", "e9:10"):
         with pytest.raises(measure.MeasureError):
             measure.read_margins([{"name": "read0", "kind": "read", "expect": expect}], edges_of(waves), waves, VDD)
-    waves["v(xtop.rde)"] = signal(*pulses((11, 99)))[1]
     with pytest.raises(measure.MeasureError):
-        measure.read_margins(READS, edges_of(waves), waves, VDD)
+        measure.read_margins([{"name": "read0", "kind": "read", "expect": "e0:101"}], edges_of(waves), waves, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.read_margins([], edges_of(waves), waves, VDD)
 
 
 # raw files and the command
