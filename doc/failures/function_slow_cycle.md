@@ -1,0 +1,36 @@
+# The access cycle does not close at slow in the function bench
+
+## Symptom
+
+With vnwp at its level from the first edge (269.3 mV of bias), the function bench at slow still gave 81
+errors (function, slow, schematic, `signoff sim`, run folder /tmp/macro/function_slow). The latch enable
+len fell at the first rising edge (30.9 us) and did not rise again until 303 us, so the first write to
+row 1 was repeated on each of the next eight edges, rde never rose, and none of the eight reads drove
+dout. In all, len stayed low from one edge to the next in 17 of the 32 cycles. The bench printed:
+
+| Figure | slow | tt |
+|---|---|---|
+| errors | 81 | 0 |
+| well_bias_mv | 269.3 | 233.2 |
+| reopen_us | 30.518 (a lower bound, the period) | 15.563 |
+| wlb_up_us | 20.101 | 2.290 |
+| cycle_us | 30.518 | 15.563 |
+| unclosed_cycles | 17 | 0 |
+| read_margin_us | -30.518 (8 reads without rde) | 1.209 |
+
+The tt figures come from function, tt, schematic, run folder /tmp/macro/function_tt.
+
+## Cause
+
+This is review item 23. In today's timing block the latch enable is the NOR of clk and pdisb, and pdisb
+returns only once the replica wordline activity has ended, which at slow waits for the replica row's wlb
+to be near VDD. The old row's wlb takes about 20 us after the edge to come back to 90 % of VDD, so the
+latches stay closed through the low phase, the latched write flag stays high, and every later access
+repeats the first. At tt the latches reopen 0.3 us after the falling clk edge.
+
+## Fix
+
+The timing block is being changed so that the end of an access is a stored state that reopens the latches
+once wl is down and the write driver is off, and the next edge waits for the old row's wlb instead. The
+row function_cycle in signoff/haisram6.toml holds cycle_us to 21 us at slow and sf, and the function bench
+prints the figures above at every corner.
