@@ -188,7 +188,8 @@ def stated_state(hold=False, idle=True, start="op"):
                              "run make idle-state")
         levels = table | levels
     lines = [f".ic v({node})={{{level}*vdd}}" for node, level in levels.items()]
-    # from uic the well bias needs about 0.6 ms at slow to settle, longer than a search, so vnwp starts near it
+    # from uic the kit models' internal body nodes, which no .ic reaches, start at 0 V and charge the wells
+    # towards vdd within a nanosecond, and the well bias then needs about 0.6 ms at slow to pull vnwp back
     if start == "uic":
         return lines + [f".ic v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
     return lines + [f".nodeset v(xtop.vnwp)={{vdd-{WELL_BIAS_START:g}}}"]
@@ -327,7 +328,8 @@ def function_deck():
         deck.probe(f"trim_code{bit}_end", f"trim_code{bit}", stop - SETUP, kind=None)
     deck.checks.append({"name": "trim_code0_end trim_code1_end trim_code2_end", "kind": "not7", "expect": ""})
 
-    deck.record("clk", "xtop.vnwp", "xtop.len", "xtop.rde", *[f"xtop.wlb{row}" for row in range(ROWS)], *[f"dout{bit}" for bit in range(BITS)])
+    deck.record("clk", "xtop.vnwp", "xtop.len", "xtop.rde", *[f"xtop.wlb{row}" for row in range(ROWS)],
+                *[f"dout{bit}" for bit in range(BITS)])
     body = macro_lines(ft_from_trim=True) + ["", "* clock"] + sequence.clock() + ["", "* stored data"]
     body += preload(data) + ["", "* idle macro"] + stated_state(hold=True)
     # a step of 1 us can jump across the end of a write pulse and swap every cell of a column
