@@ -68,7 +68,7 @@ rwlb15 high wlb15 1k
 
 * one column, its i/o and the dout load
 xcol bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrp wrpb hld hldb ftb vdd 0 haisram6_column
-xio bl dq dqb pdis wde wdeb rde rdeb dout vdd 0 haisram6_colio
+xio bl dq dqb pdis wde wdeb rde rdeb rdeb rde dout vdd vdd 0 haisram6_colio
 xload dout 0 0 vdd vdd doutb sky130_fd_sc_hd__inv_1
 
 * stored data

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vbl bl 0 0
 vlow low 0 0
 vhigh high 0 {vdd}
-xio bl low high low low high high low dout vdd 0 haisram6_colio
+xio bl low high low low high high low low high dout vdd vdd 0 haisram6_colio
 
 .control
 set num_threads=1

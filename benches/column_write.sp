@@ -42,6 +42,11 @@ vrde rde_drive 0 pwl(0 0 25u 0 25.0050u {vdd} 35.1u {vdd} 35.1050u 0 60u 0 60.00
 rrde rde_drive rde 1k
 vrdeb rdeb_drive 0 pwl(0 {vdd} 25u {vdd} 25.0050u 0 35.1u 0 35.1050u {vdd} 60u {vdd} 60.0050u 0 70.1u 0 70.1050u {vdd})
 rrdeb rdeb_drive rdeb 1k
+* keeper off before rde rises and on before it falls, as the timing block orders them
+vkonb konb_drive 0 pwl(0 0 24.9u 0 24.9050u {vdd} 35.0u {vdd} 35.0050u 0 59.9u 0 59.9050u {vdd} 70.0u {vdd} 70.0050u 0)
+rkonb konb_drive konb 1k
+vkon kon_drive 0 pwl(0 {vdd} 24.95u {vdd} 24.9550u 0 35.05u 0 35.0550u {vdd} 59.95u {vdd} 59.9550u 0 70.05u 0 70.0550u {vdd})
+rkon kon_drive kon 1k
 vdq dq_drive 0 pwl(0 {vdd} 36u {vdd} 36.0050u 0)
 rdq dq_drive dq 1k
 vdqb dqb_drive 0 pwl(0 0 36u 0 36.0050u {vdd})
@@ -82,7 +87,7 @@ rwlb15 high wlb15 1k
 
 * one column, its i/o, the footer bias and the dout load
 xcol bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrp wrpb hld hldb ftb vnwp vdd 0 haisram6_column
-xio bl dq dqb pdis wde wdeb rde rdeb dout vnwp vdd 0 haisram6_colio
+xio bl dq dqb pdis wde wdeb rde rdeb kon konb dout vnwp vdd 0 haisram6_colio
 xbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb hld hldb ftb vnwp vdd 0 haisram6_ftbias
 * the other 15 columns' footer gates and the wire across them
 cwftb ftb 0 20f

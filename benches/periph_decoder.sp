@@ -24,8 +24,6 @@ vsel sels 0 0
 rsel sels sel 1k
 vselb selbs 0 {vdd}
 rselb selbs selb 1k
-vpul puls 0 {vdd}
-rpul puls pul 1k
 
 * address 0, then 15 from the first falling edge, then 0 again from the second
 vaddr addrs 0 pwl(0 0 {per} 0 {per+tr} {vdd} {2*per} {vdd} {2*per+tr} 0)
@@ -44,7 +42,8 @@ xlat2 pin2 vss sel selb len lenb a2 ab2 vnwp vdd vss haisram6_inlatch
 xlat3 pin3 vss sel selb len lenb a3 ab3 vnwp vdd vss haisram6_inlatch
 xlatwe wepin vss sel selb len lenb wq wqb vnwp vdd vss haisram6_inlatch
 
-xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss haisram6_decoder
+* go follows clk here; the timing block starts it later, which the timing bench covers
+xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss haisram6_decoder
 
 * row loads: 16 cells on the two rows measured, wire on every row
 .subckt rowload wl wlb vnwp vdd vss

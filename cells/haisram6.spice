@@ -34,28 +34,28 @@ xlft1 ft1 scode1 sel selb len lenb c1 cb1 vnwp vdd vss haisram6_inlatch
 xlft2 ft2 scode2 sel selb len lenb c2 cb2 vnwp vdd vss haisram6_inlatch
 
 * timing, decoder and footer bias
-xtiming clk wq hold_en pd0 pd1 ftb pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vnwp vdd vss haisram6_timing
-xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss haisram6_decoder
+xtiming clk wq hold_en pd0 pd1 ftb go wrp wrpb wde wdeb rde rdeb kon konb pdis hld hldb len lenb vnwp vdd vss haisram6_timing
+xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq go wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss haisram6_decoder
 xftbias c0 c1 c2 cb0 cb1 cb2 wrp wrpb hld hldb ftb vnwp vdd vss haisram6_ftbias
 
 * array and column i/o
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 wrp wrpb hld hldb ftb vnwp vdd vss haisram6_array
-xio0 bl0 dq0 dqb0 pdis wde wdeb rde rdeb dout0 vnwp vdd vss haisram6_colio
-xio1 bl1 dq1 dqb1 pdis wde wdeb rde rdeb dout1 vnwp vdd vss haisram6_colio
-xio2 bl2 dq2 dqb2 pdis wde wdeb rde rdeb dout2 vnwp vdd vss haisram6_colio
-xio3 bl3 dq3 dqb3 pdis wde wdeb rde rdeb dout3 vnwp vdd vss haisram6_colio
-xio4 bl4 dq4 dqb4 pdis wde wdeb rde rdeb dout4 vnwp vdd vss haisram6_colio
-xio5 bl5 dq5 dqb5 pdis wde wdeb rde rdeb dout5 vnwp vdd vss haisram6_colio
-xio6 bl6 dq6 dqb6 pdis wde wdeb rde rdeb dout6 vnwp vdd vss haisram6_colio
-xio7 bl7 dq7 dqb7 pdis wde wdeb rde rdeb dout7 vnwp vdd vss haisram6_colio
-xio8 bl8 dq8 dqb8 pdis wde wdeb rde rdeb dout8 vnwp vdd vss haisram6_colio
-xio9 bl9 dq9 dqb9 pdis wde wdeb rde rdeb dout9 vnwp vdd vss haisram6_colio
-xio10 bl10 dq10 dqb10 pdis wde wdeb rde rdeb dout10 vnwp vdd vss haisram6_colio
-xio11 bl11 dq11 dqb11 pdis wde wdeb rde rdeb dout11 vnwp vdd vss haisram6_colio
-xio12 bl12 dq12 dqb12 pdis wde wdeb rde rdeb dout12 vnwp vdd vss haisram6_colio
-xio13 bl13 dq13 dqb13 pdis wde wdeb rde rdeb dout13 vnwp vdd vss haisram6_colio
-xio14 bl14 dq14 dqb14 pdis wde wdeb rde rdeb dout14 vnwp vdd vss haisram6_colio
-xio15 bl15 dq15 dqb15 pdis wde wdeb rde rdeb dout15 vnwp vdd vss haisram6_colio
+xio0 bl0 dq0 dqb0 pdis wde wdeb rde rdeb kon konb dout0 vnwp vdd vss haisram6_colio
+xio1 bl1 dq1 dqb1 pdis wde wdeb rde rdeb kon konb dout1 vnwp vdd vss haisram6_colio
+xio2 bl2 dq2 dqb2 pdis wde wdeb rde rdeb kon konb dout2 vnwp vdd vss haisram6_colio
+xio3 bl3 dq3 dqb3 pdis wde wdeb rde rdeb kon konb dout3 vnwp vdd vss haisram6_colio
+xio4 bl4 dq4 dqb4 pdis wde wdeb rde rdeb kon konb dout4 vnwp vdd vss haisram6_colio
+xio5 bl5 dq5 dqb5 pdis wde wdeb rde rdeb kon konb dout5 vnwp vdd vss haisram6_colio
+xio6 bl6 dq6 dqb6 pdis wde wdeb rde rdeb kon konb dout6 vnwp vdd vss haisram6_colio
+xio7 bl7 dq7 dqb7 pdis wde wdeb rde rdeb kon konb dout7 vnwp vdd vss haisram6_colio
+xio8 bl8 dq8 dqb8 pdis wde wdeb rde rdeb kon konb dout8 vnwp vdd vss haisram6_colio
+xio9 bl9 dq9 dqb9 pdis wde wdeb rde rdeb kon konb dout9 vnwp vdd vss haisram6_colio
+xio10 bl10 dq10 dqb10 pdis wde wdeb rde rdeb kon konb dout10 vnwp vdd vss haisram6_colio
+xio11 bl11 dq11 dqb11 pdis wde wdeb rde rdeb kon konb dout11 vnwp vdd vss haisram6_colio
+xio12 bl12 dq12 dqb12 pdis wde wdeb rde rdeb kon konb dout12 vnwp vdd vss haisram6_colio
+xio13 bl13 dq13 dqb13 pdis wde wdeb rde rdeb kon konb dout13 vnwp vdd vss haisram6_colio
+xio14 bl14 dq14 dqb14 pdis wde wdeb rde rdeb kon konb dout14 vnwp vdd vss haisram6_colio
+xio15 bl15 dq15 dqb15 pdis wde wdeb rde rdeb kon konb dout15 vnwp vdd vss haisram6_colio
 
 * wire loads across the 16 columns, estimated at 0.15 fF/um over 100 um
 cwpdis pdis vss 15f
@@ -63,6 +63,8 @@ cwwde wde vss 15f
 cwwdeb wdeb vss 15f
 cwrde rde vss 15f
 cwrdeb rdeb vss 15f
+cwkon kon vss 15f
+cwkonb konb vss 15f
 cwlen len vss 15f
 cwlenb lenb vss 15f
 cwclk clk vss 15f

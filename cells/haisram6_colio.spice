@@ -1,4 +1,4 @@
-.subckt haisram6_colio bl dq dqb pdis wde wdeb rde rdeb dout vnwp vdd vss
+.subckt haisram6_colio bl dq dqb pdis wde wdeb rde rdeb kon konb dout vnwp vdd vss
 
 * pre-discharge
 * w 1 clears bl within 2 us at the slow corner
@@ -32,12 +32,13 @@ xdn2 dout rde dnmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xdn1 dnmid sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * dout keeper
-* its feedback is off while rde, so the driver never fights it
+* its feedback is on while kon, which the timing block raises before rde falls and lowers before rde rises,
+* so the keeper already holds dout when the driver lets go
 xkp keep dout vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn keep dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp1 fpmid keep vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp2 dout rde fpmid vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp2 dout konb fpmid vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * l 0.5, since at l 0.15 the stack lost a held 0 to the off driver's leakage at fs, 70 C
-xfn2 dout rdeb fnmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn2 dout kon fnmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfn1 fnmid keep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends haisram6_colio

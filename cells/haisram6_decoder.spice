@@ -1,4 +1,4 @@
-.subckt haisram6_decoder a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss
+.subckt haisram6_decoder a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq go wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss
 * row select, active low
 * nand4_1: its falling edge starts the new row and only loads one inv_4 input
 * every kit cell costs about 0.8 MB and 6 us of cpu per device in ngspice, so only the stages that missed a clock
@@ -21,7 +21,7 @@ xsel14 ab0 a1 a2 a3 vss vss vnwp vdd rowb14 sky130_fd_sc_hd__nand4_1
 xsel15 a0 a1 a2 a3 vss vss vnwp vdd rowb15 sky130_fd_sc_hd__nand4_1
 
 * row select, active high
-* inv_4 is the one rising kit stage after the latches, and carries a nand3_4 and a nand4_4 input
+* inv_4 is the one rising kit stage after the latches, and carries a nand2_8 input
 * inv_2 took 13.3 us of the 15.25 us low phase at sf
 xrow0 rowb0 vss vss vnwp vdd row0 sky130_fd_sc_hd__inv_4
 xrow1 rowb1 vss vss vnwp vdd row1 sky130_fd_sc_hd__inv_4
@@ -40,45 +40,67 @@ xrow13 rowb13 vss vss vnwp vdd row13 sky130_fd_sc_hd__inv_4
 xrow14 rowb14 vss vss vnwp vdd row14 sky130_fd_sc_hd__inv_4
 xrow15 rowb15 vss vss vnwp vdd row15 sky130_fd_sc_hd__inv_4
 
+* row and write select
+* rw = row and wq, settled from the latches while go is low, so the wl driver sees only go move at the edge
+* a nor2_4 on rowb, so a deselect falls through its nfet; nand2_2 into inv_4 took 7.2 us to deselect at sf
+* inv_16 for wq because its complement carries 16 nor2_4 inputs
+xwqb wq vss vss vnwp vdd wqb sky130_fd_sc_hd__inv_16
+xrw0 rowb0 wqb vss vss vnwp vdd rw0 sky130_fd_sc_hd__nor2_4
+xrw1 rowb1 wqb vss vss vnwp vdd rw1 sky130_fd_sc_hd__nor2_4
+xrw2 rowb2 wqb vss vss vnwp vdd rw2 sky130_fd_sc_hd__nor2_4
+xrw3 rowb3 wqb vss vss vnwp vdd rw3 sky130_fd_sc_hd__nor2_4
+xrw4 rowb4 wqb vss vss vnwp vdd rw4 sky130_fd_sc_hd__nor2_4
+xrw5 rowb5 wqb vss vss vnwp vdd rw5 sky130_fd_sc_hd__nor2_4
+xrw6 rowb6 wqb vss vss vnwp vdd rw6 sky130_fd_sc_hd__nor2_4
+xrw7 rowb7 wqb vss vss vnwp vdd rw7 sky130_fd_sc_hd__nor2_4
+xrw8 rowb8 wqb vss vss vnwp vdd rw8 sky130_fd_sc_hd__nor2_4
+xrw9 rowb9 wqb vss vss vnwp vdd rw9 sky130_fd_sc_hd__nor2_4
+xrw10 rowb10 wqb vss vss vnwp vdd rw10 sky130_fd_sc_hd__nor2_4
+xrw11 rowb11 wqb vss vss vnwp vdd rw11 sky130_fd_sc_hd__nor2_4
+xrw12 rowb12 wqb vss vss vnwp vdd rw12 sky130_fd_sc_hd__nor2_4
+xrw13 rowb13 wqb vss vss vnwp vdd rw13 sky130_fd_sc_hd__nor2_4
+xrw14 rowb14 wqb vss vss vnwp vdd rw14 sky130_fd_sc_hd__nor2_4
+xrw15 rowb15 wqb vss vss vnwp vdd rw15 sky130_fd_sc_hd__nor2_4
+
 * wlb drivers
-* clk on input a, the top of the stack, so the lower nodes are already discharged when it rises
-* nand3_4, the largest nand3: clk to wlb is the only kit stage of the read path, 16 tg pmos gates and wire,
-* and its three-nfet stack still takes about 1.2 us at slow; nand3_2 took 2.1 us and its rise missed the next edge at sf
-xwlb0 clk pul row0 vss vss vnwp vdd wlb0 sky130_fd_sc_hd__nand3_4
-xwlb1 clk pul row1 vss vss vnwp vdd wlb1 sky130_fd_sc_hd__nand3_4
-xwlb2 clk pul row2 vss vss vnwp vdd wlb2 sky130_fd_sc_hd__nand3_4
-xwlb3 clk pul row3 vss vss vnwp vdd wlb3 sky130_fd_sc_hd__nand3_4
-xwlb4 clk pul row4 vss vss vnwp vdd wlb4 sky130_fd_sc_hd__nand3_4
-xwlb5 clk pul row5 vss vss vnwp vdd wlb5 sky130_fd_sc_hd__nand3_4
-xwlb6 clk pul row6 vss vss vnwp vdd wlb6 sky130_fd_sc_hd__nand3_4
-xwlb7 clk pul row7 vss vss vnwp vdd wlb7 sky130_fd_sc_hd__nand3_4
-xwlb8 clk pul row8 vss vss vnwp vdd wlb8 sky130_fd_sc_hd__nand3_4
-xwlb9 clk pul row9 vss vss vnwp vdd wlb9 sky130_fd_sc_hd__nand3_4
-xwlb10 clk pul row10 vss vss vnwp vdd wlb10 sky130_fd_sc_hd__nand3_4
-xwlb11 clk pul row11 vss vss vnwp vdd wlb11 sky130_fd_sc_hd__nand3_4
-xwlb12 clk pul row12 vss vss vnwp vdd wlb12 sky130_fd_sc_hd__nand3_4
-xwlb13 clk pul row13 vss vss vnwp vdd wlb13 sky130_fd_sc_hd__nand3_4
-xwlb14 clk pul row14 vss vss vnwp vdd wlb14 sky130_fd_sc_hd__nand3_4
-xwlb15 clk pul row15 vss vss vnwp vdd wlb15 sky130_fd_sc_hd__nand3_4
+* go on input a, the top of the stack, so the lower node is already discharged when it rises
+* nand2_8: its fall starts every read and its rise after the pulse sets when the old row is off; 16 tg pmos gates and wire
+xwlb0 go row0 vss vss vnwp vdd wlb0 sky130_fd_sc_hd__nand2_8
+xwlb1 go row1 vss vss vnwp vdd wlb1 sky130_fd_sc_hd__nand2_8
+xwlb2 go row2 vss vss vnwp vdd wlb2 sky130_fd_sc_hd__nand2_8
+xwlb3 go row3 vss vss vnwp vdd wlb3 sky130_fd_sc_hd__nand2_8
+xwlb4 go row4 vss vss vnwp vdd wlb4 sky130_fd_sc_hd__nand2_8
+xwlb5 go row5 vss vss vnwp vdd wlb5 sky130_fd_sc_hd__nand2_8
+xwlb6 go row6 vss vss vnwp vdd wlb6 sky130_fd_sc_hd__nand2_8
+xwlb7 go row7 vss vss vnwp vdd wlb7 sky130_fd_sc_hd__nand2_8
+xwlb8 go row8 vss vss vnwp vdd wlb8 sky130_fd_sc_hd__nand2_8
+xwlb9 go row9 vss vss vnwp vdd wlb9 sky130_fd_sc_hd__nand2_8
+xwlb10 go row10 vss vss vnwp vdd wlb10 sky130_fd_sc_hd__nand2_8
+xwlb11 go row11 vss vss vnwp vdd wlb11 sky130_fd_sc_hd__nand2_8
+xwlb12 go row12 vss vss vnwp vdd wlb12 sky130_fd_sc_hd__nand2_8
+xwlb13 go row13 vss vss vnwp vdd wlb13 sky130_fd_sc_hd__nand2_8
+xwlb14 go row14 vss vss vnwp vdd wlb14 sky130_fd_sc_hd__nand2_8
+xwlb15 go row15 vss vss vnwp vdd wlb15 sky130_fd_sc_hd__nand2_8
 
 * wl drivers
-* nand4_4 because its rise into the inv_16 input sets when wl falls after clk
-xwlx0 clk pul row0 wq vss vss vnwp vdd wlx0 sky130_fd_sc_hd__nand4_4
-xwlx1 clk pul row1 wq vss vss vnwp vdd wlx1 sky130_fd_sc_hd__nand4_4
-xwlx2 clk pul row2 wq vss vss vnwp vdd wlx2 sky130_fd_sc_hd__nand4_4
-xwlx3 clk pul row3 wq vss vss vnwp vdd wlx3 sky130_fd_sc_hd__nand4_4
-xwlx4 clk pul row4 wq vss vss vnwp vdd wlx4 sky130_fd_sc_hd__nand4_4
-xwlx5 clk pul row5 wq vss vss vnwp vdd wlx5 sky130_fd_sc_hd__nand4_4
-xwlx6 clk pul row6 wq vss vss vnwp vdd wlx6 sky130_fd_sc_hd__nand4_4
-xwlx7 clk pul row7 wq vss vss vnwp vdd wlx7 sky130_fd_sc_hd__nand4_4
-xwlx8 clk pul row8 wq vss vss vnwp vdd wlx8 sky130_fd_sc_hd__nand4_4
-xwlx9 clk pul row9 wq vss vss vnwp vdd wlx9 sky130_fd_sc_hd__nand4_4
-xwlx10 clk pul row10 wq vss vss vnwp vdd wlx10 sky130_fd_sc_hd__nand4_4
-xwlx11 clk pul row11 wq vss vss vnwp vdd wlx11 sky130_fd_sc_hd__nand4_4
-xwlx12 clk pul row12 wq vss vss vnwp vdd wlx12 sky130_fd_sc_hd__nand4_4
-xwlx13 clk pul row13 wq vss vss vnwp vdd wlx13 sky130_fd_sc_hd__nand4_4
-xwlx14 clk pul row14 wq vss vss vnwp vdd wlx14 sky130_fd_sc_hd__nand4_4
-xwlx15 clk pul row15 wq vss vss vnwp vdd wlx15 sky130_fd_sc_hd__nand4_4
+* a nand2 on go and the settled row and write select, since the nand4 stack with clk took 7.5 us to 90% of wl at slow
+* nand2_8, because its rise into the inv_16 input is the fall of wl, 4.7 us at sf with nand2_4
+xwlx0 go rw0 vss vss vnwp vdd wlx0 sky130_fd_sc_hd__nand2_8
+xwlx1 go rw1 vss vss vnwp vdd wlx1 sky130_fd_sc_hd__nand2_8
+xwlx2 go rw2 vss vss vnwp vdd wlx2 sky130_fd_sc_hd__nand2_8
+xwlx3 go rw3 vss vss vnwp vdd wlx3 sky130_fd_sc_hd__nand2_8
+xwlx4 go rw4 vss vss vnwp vdd wlx4 sky130_fd_sc_hd__nand2_8
+xwlx5 go rw5 vss vss vnwp vdd wlx5 sky130_fd_sc_hd__nand2_8
+xwlx6 go rw6 vss vss vnwp vdd wlx6 sky130_fd_sc_hd__nand2_8
+xwlx7 go rw7 vss vss vnwp vdd wlx7 sky130_fd_sc_hd__nand2_8
+xwlx8 go rw8 vss vss vnwp vdd wlx8 sky130_fd_sc_hd__nand2_8
+xwlx9 go rw9 vss vss vnwp vdd wlx9 sky130_fd_sc_hd__nand2_8
+xwlx10 go rw10 vss vss vnwp vdd wlx10 sky130_fd_sc_hd__nand2_8
+xwlx11 go rw11 vss vss vnwp vdd wlx11 sky130_fd_sc_hd__nand2_8
+xwlx12 go rw12 vss vss vnwp vdd wlx12 sky130_fd_sc_hd__nand2_8
+xwlx13 go rw13 vss vss vnwp vdd wlx13 sky130_fd_sc_hd__nand2_8
+xwlx14 go rw14 vss vss vnwp vdd wlx14 sky130_fd_sc_hd__nand2_8
+xwlx15 go rw15 vss vss vnwp vdd wlx15 sky130_fd_sc_hd__nand2_8
 * inv_16: wl rises into 16 tg nfet gates of l 0.5 and wire, about 40 ff; inv_4 did not reach 90% in the high phase at sf
 xwl0 wlx0 vss vss vnwp vdd wl0 sky130_fd_sc_hd__inv_16
 xwl1 wlx1 vss vss vnwp vdd wl1 sky130_fd_sc_hd__inv_16

@@ -131,8 +131,9 @@ def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
     assert cells.count("sky130_fd_sc_hd__nand4_1") == 16
     assert cells.count("sky130_fd_sc_hd__inv_4") == 16
-    for driver in ("sky130_fd_sc_hd__nand3_4", "sky130_fd_sc_hd__nand4_4", "sky130_fd_sc_hd__inv_16"):
-        assert cells.count(driver) == 2
+    # a nand2_8 each for wlb and wl of the two driven rows, their inv_16 and the inv_16 on wq
+    assert cells.count("sky130_fd_sc_hd__nand2_8") == 4
+    assert cells.count("sky130_fd_sc_hd__inv_16") == 3
     names = {line.split()[0] for line in lines if line.strip()}
     assert {"xwlb0", "xwlx15", "xwl15"} <= names and not {"xwlb1", "xwlx14", "xwl7"} & names
 
