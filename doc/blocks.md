@@ -38,27 +38,46 @@ Rail control:
 
 | Block | Ports | Notes |
 |---|---|---|
-| haisram6_colio | bl dq dqb pdis wde wdeb rde rdeb dout vnwp vdd vss | pre-discharge NMOS (gate pdis), write driver (bl follows dq while wde), sense inverter, tri-state driver (on while rde), dout keeper |
+| haisram6_colio | bl dq dqb pdis wde wdeb rde rdeb kon konb dout vnwp vdd vss | pre-discharge NMOS (gate pdis), write driver (bl follows dq while wde), sense inverter, tri-state driver (on while rde), dout keeper (feedback on while kon), internal keeper node `keep` |
 | haisram6_inlatch | pin alt sel selb len lenb q qb vnwp vdd vss | alt while sel, else pin; transparent while len |
 | haisram6_inselect | own trim_start sel selb vnwp vdd vss | sel = own and not trim_start |
-| haisram6_decoder | a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq clk pul wl0 .. wl15 wlb0 .. wlb15 vnwp vdd vss | wlb = nand(clk, pul, row), wl = not nand(clk, pul, row, wq) |
+| haisram6_decoder | a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq go wl0 .. wl15 wlb0 .. wlb15 vnwp vdd vss | wlb = nand(go, row), wl = not nand(go, rw) with rw = row and wq; drivers `xwlb<r>`, `xwlx<r>`, `xwl<r>` |
 | haisram6_ftbias | c0 c1 c2 c0b c1b c2b wrp wrpb hld hldb ftb vnwp vdd vss | string on only while wrp, ftb at vdd in hold; codes 6 and 7 act as 5 |
-| haisram6_timing | clk wq hold_en pd0 pd1 ftb pul wrp wrpb wde wdeb rde rdeb pdis hld hldb len lenb vnwp vdd vss | replica bitline, replica wordline and two write replicas inside |
+| haisram6_timing | clk wq hold_en pd0 pd1 ftb go wrp wrpb wde wdeb rde rdeb kon konb pdis hld hldb len lenb vnwp vdd vss | replica bitline, replica wordline and two write replicas inside; internal nodes rs, done, endst, rwl, rwlb |
 | haisram6_wellbias | vnwp vdd vss | n-well bias of the macro |
 | haisram6_trim | synthesised from rtl/haisram6_trim.sv | see below |
 | haisram6 | clk addr0 .. addr3 din0 .. din15 dout0 .. dout15 we hold_en ft0 ft1 ft2 pd0 pd1 trim_start trim_done trim_code0 trim_code1 trim_code2 vdd vss | the macro |
 
 Timing outputs:
 
-| Signal | Idle (clk low) | Access |
+| Signal | Idle (end state set) | Access |
 |---|---|---|
-| pul | 1 | falls when the pulse ends, back to 1 after clk falls |
-| wrp, wrpb | 0, 1 | wrp high for the write pulse only |
-| wde, wdeb | 0, 1 | write driver on from the rising edge until after wl and wlb are off |
-| rde, rdeb | 0, 1 | dout driven during a read pulse, held by its keeper after |
-| pdis | 1 | low from the rising edge until after wl and wlb are off |
+| go | 0 | the pulse, from ready until done or the falling clk edge |
+| wrp, wrpb | 0, 1 | wrp high while go in a write |
+| wde, wdeb | 0, 1 | on in a write from go until the replica wl is down |
+| kon, konb | 1, 0 | keeper off while go in a read, before rde rises and after it falls |
+| rde, rdeb | 0, 1 | dout driven while go in a read, after kon |
+| pdis | 1 | low from the rising edge until the end state is set again |
 | hld, hldb | hold_en, not hold_en | 0 during any access |
-| len, lenb | 1, 0 | latches closed from the rising edge until wl and wlb are off and clk is low |
+| len, lenb | 1, 0 | latches closed from the rising edge until the end state is set again |
+
+## Access cycle
+
+The end of an access is a stored state, `endst`, in the timing block. It is set once the pulse has ended (done, or clk
+low on a pulse still open), the replica wl is down and wde and rde are off. Only a rising edge of clk clears it, through
+`arm`, which is set while clk is low and endst is set and is cleared only once endst and its set term are both low.
+While endst is set the latches are transparent, the bitlines are held at VSS and go cannot start, so a second pulse
+in the same high phase is impossible whatever the pins do.
+
+The rising edge clears endst, len and pdis together (three copies of one gate). go then starts once len and pdis are
+low and the replica row shows the old row off (rwlb near VDD and rwl near VSS), and it is held until done or the
+falling edge. done latches the replica bitline sense `rs` in a read and both write replicas flipped with the replica
+wl up in a write, and is cleared through len, the input that also holds go off. The replica row is driven by the
+same kit cells as a real row, with a row of 16 cells and the row's wire load.
+
+At the end of a read, go falls, kon rises and only then rde falls, so the keeper holds dout before the tri-state
+driver lets go. The replica bitline must cross after the slowest cell's dout and the keeper have settled, which
+periph_timing prints as the read margin on a column with 75 fF more on its bitline (a cell about 2.7 times weaker).
 
 The trim search (module `haisram6_trim`) has inputs clk, trim_start and dout[15:0] and outputs own, addr[3:0],
 din[15:0], we, code[2:0], trim_done and trim_code[2:0], every output straight from a register. Its SPICE
