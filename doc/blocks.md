@@ -54,7 +54,7 @@ Timing outputs:
 |---|---|---|
 | go | 0 | the pulse, from ready until done or the falling clk edge |
 | wrp, wrpb | 0, 1 | wrp high while go in a write |
-| wde, wdeb | 0, 1 | on in a write from go until the replica wl is down |
+| wde, wdeb | 0, 1 | on while go in a write |
 | kon, konb | 1, 0 | keeper off while go in a read, before rde rises and after it falls |
 | rde, rdeb | 0, 1 | dout driven while go in a read, after kon |
 | pdis | 1 | low from the rising edge until the end state is set again |
