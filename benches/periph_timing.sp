@@ -202,6 +202,8 @@ cwrdeb rdeb vss 15f
 cwkon kon vss 15f
 cwkonb konb vss 15f
 
+* gear, as the whole-macro decks, since the trapezoidal rule rang on dout and keep at fast
+.option method=gear
 .tran 50n 259.3996u
 .save v(vdd) v(vnwp) v(clk) v(go) v(len) v(pdis) v(rde) v(kon) v(wde) v(wdeb) v(bl) v(blw) v(dout) v(doutw)
 + v(xio.keep) v(xiow.keep) v(xtim.rbl) v(xtim.wflip) v(xtim.rwl) v(xtim.rwlb) v(xtim.endst)

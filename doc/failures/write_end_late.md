@@ -24,5 +24,8 @@ rwlonb has an l 0.15 pfet and rwlon a 2 um nfet. wflip is a nor on wrqb and zrq,
 drooped vgnd near 0.1 V, where the pfets are almost fully on. wde is wq and go, because the pre-discharge cannot
 return before endst, which still waits for rwl down. The row and write select is a nor2_4 on rowb and the
 decoder's own complement of wq, so a deselect falls through its nfet, and the wl drivers are nand2_8. The
-latest of the latches reopening and the old row's wlb back up is now 20.1 us after the edge at slow and
+latest of the latches reopening and the old row's wlb back up is now 20.05 us after the edge at slow and
 20.8 us at sf, with no error in four accesses and four reads (periph_timing, slow and sf, schematic).
+
+At sf the nor on the replicas is slower than the nand was (wflip 15.1 us after the edge against 10.3 us), so the
+write of 1 at sf is ended by the falling clk edge, 0.83 us after the written cell's flip. This is still open.
