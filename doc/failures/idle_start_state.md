@@ -45,16 +45,21 @@ clock low and trim_start and hold_en high (24 us from `uic`, every node that end
 itself. `make idle-state` writes it again after a change of the netlists, and gen_benches.py refuses a
 table that names a node of the top netlist, timing block or decoder that the netlist no longer has.
 
-The operating point converged without gmin or source stepping at tt and slow, within about 5 minutes of
-the start, and vnwp stood at its wellbias-bench level before the first edge:
+The operating point converged without gmin or source stepping at tt, slow and sf, within about 5 minutes of
+the start, and vnwp stood within 8 mV of its wellbias-bench level at the first edge. The bias falls by a
+few millivolts in the first period, while the input latches and the decoder take the pins of the first
+access.
 
-| Corner | vnwp in the operating point | Bias at the first edge | wellbias bench bias |
-|---|---|---|---|
-| tt | 0.3629 V | | 241.3 mV |
-| slow | 0.2761 V | | 278.7 mV |
+| Corner | Bias in the operating point | Bias at the first edge (function) | Bias at the first edge (read_access) | wellbias bench |
+|---|---|---|---|---|
+| tt | 237.1 mV | 233.2 mV | 230.6 mV | 241.3 mV |
+| slow | 273.9 mV | 269.3 mV | 265.3 mV | 278.7 mV |
+| sf | 320.0 mV | 318.2 mV | | 325.7 mV |
 
-(function, each corner, schematic, `signoff sim`, run folders /tmp/macro/function_tt and
-/tmp/macro/function_slow.)
+The figures come from the function and read_access benches at each corner (schematic, `signoff sim`, run
+folders /tmp/macro/function_tt, function_slow, function_sf, read_access_tt and read_access_slow). With this
+start the function bench at sf gave 24 errors, down from 40, and its search ended with code 1. The errors
+that remain at slow and sf come from the access cycle (function_cycle_cold.md).
 
 A failed operating point would leave latches metastable without an error, so every post of these benches
 (`benches/measure.py`) fails and prints no figure when the log shows `Transient op started` or a failed gmin
@@ -63,4 +68,5 @@ or source stepping.
 ## Open
 
 The hold benches (standby, retention) still start from `uic`. They run 0.5 s, so vnwp has settled long
-before their figures are taken, and the clamped operating point has not been run on them.
+before their figures are taken, and the clamped operating point has not been run on them. The operating
+point has not been run at fast and fs either.

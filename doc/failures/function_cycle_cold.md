@@ -1,4 +1,4 @@
-# The access cycle does not close at slow in the function bench
+# The access cycle does not close at slow and sf in the function bench
 
 ## Symptom
 
@@ -8,17 +8,21 @@ len fell at the first rising edge (30.9 us) and did not rise again until 303 us,
 row 1 was repeated on each of the next eight edges, rde never rose, and none of the eight reads drove
 dout. In all, len stayed low from one edge to the next in 17 of the 32 cycles. The bench printed:
 
-| Figure | slow | tt |
-|---|---|---|
-| errors | 81 | 0 |
-| well_bias_mv | 269.3 | 233.2 |
-| reopen_us | 30.518 (a lower bound, the period) | 15.563 |
-| wlb_up_us | 20.101 | 2.290 |
-| cycle_us | 30.518 | 15.563 |
-| unclosed_cycles | 17 | 0 |
-| read_margin_us | -30.518 (8 reads without rde) | 1.209 |
+| Figure | slow | sf | tt |
+|---|---|---|---|
+| errors | 81 | 24 | 0 |
+| well_bias_mv | 269.3 | 318.2 | 233.2 |
+| reopen_us | 30.518 (a lower bound, the period) | 28.692 | 15.563 |
+| wlb_up_us | 20.101 | 21.467 | 2.290 |
+| cycle_us | 30.518 | 28.692 | 15.563 |
+| unclosed_cycles | 17 | 0 | 0 |
+| read_margin_us | -30.518 (8 reads without rde) | -18.450 (2 reads with wrong data) | 1.209 |
 
-The tt figures come from function, tt, schematic, run folder /tmp/macro/function_tt.
+The sf and tt figures come from function, schematic, run folders /tmp/macro/function_sf and
+/tmp/macro/function_tt. At sf the latches reopened 22 to 29 us after each edge, so in the writes of the
+two patterns the next row's wlb fell while the old row's was still low (rows 0 and 1, then 1 and 15, in
+one cycle). The reads of row 0 after them returned the old word in eight bits each. The six reads that
+returned the right word had 9.41 us or more between the last dout bit and rde falling.
 
 ## Cause
 
