@@ -21,7 +21,7 @@ dout. In all, len stayed low from one edge to the next in 17 of the 32 cycles. T
 The sf and tt figures come from function, schematic, run folders /tmp/macro/function_sf and
 /tmp/macro/function_tt. At sf the latches reopened 22 to 29 us after each edge, so in the writes of the
 two patterns the next row's wlb fell while the old row's was still low (rows 0 and 1, then 1 and 15, in
-one cycle). The reads of row 0 after them returned the old word in eight bits each. The six reads that
+one cycle). The reads of row 0 after them returned 0 in the eight bits written with 1. The six reads that
 returned the right word had 9.41 us or more between the last dout bit and rde falling.
 
 ## Cause
