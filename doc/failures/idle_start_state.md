@@ -54,12 +54,15 @@ access.
 |---|---|---|---|---|
 | tt | 237.1 mV | 233.2 mV | 230.6 mV | 241.3 mV |
 | slow | 273.9 mV | 269.3 mV | 265.3 mV | 278.7 mV |
-| sf | 320.0 mV | 318.2 mV | | 325.7 mV |
+| sf | 320.0 mV | 318.2 mV | 311.5 mV | 325.7 mV |
 
 The figures come from the function and read_access benches at each corner (schematic, `signoff sim`, run
-folders /tmp/macro/function_tt, function_slow, function_sf, read_access_tt and read_access_slow). With this
-start the function bench at sf gave 24 errors, down from 40, and its search ended with code 1. The errors
-that remain at slow and sf come from the access cycle (function_cycle_cold.md).
+folders /tmp/macro/function_tt, function_slow, function_sf, read_access_tt, read_access_slow and
+read_access_sf). With this start the function bench at sf gave 24 errors, down from 40, and its search
+ended with code 1, and read_access at sf read every bit within 2.77 us, where no bit had crossed within the
+period before. The errors that remain at slow and sf come from the access cycle (function_cycle_cold.md).
+average_current at tt starts with 229.3 mV of bias and draws 0.094 uA (run folder
+/tmp/macro/average_current_tt).
 
 A failed operating point would leave latches metastable without an error, so every post of these benches
 (`benches/measure.py`) fails and prints no figure when the log shows `Transient op started` or a failed gmin
