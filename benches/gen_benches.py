@@ -118,10 +118,11 @@ def idle_levels():
 
 # idle levels of the enables and replica nodes, by the name each has in the top netlist or the timing block;
 # a node marked kept must exist, and the others are stated only while the netlist still has them
-TOP_IDLE = (("pdis", 1, True), ("len", 1, True), ("rde", 0, True), ("rdeb", 1, True), ("pul", 1, False),
-            ("lenb", 0, False), ("wrp", 0, False), ("wrpb", 1, False), ("wde", 0, False), ("wdeb", 1, False))
-TIMING_IDLE = (("rwlb", 1, True), ("rwl", 0, True), ("rs", 0, True), ("rwlx", 1, False), ("pulx", 1, False),
-               ("done", 0, False), ("wrq", 0, False), ("wrqb", 1, False), ("wvvdd", 1, False), ("wvgnd", 0, False),
+TOP_IDLE = (("pdis", 1, True), ("len", 1, True), ("rde", 0, True), ("rdeb", 1, True), ("go", 0, True),
+            ("kon", 1, True), ("konb", 0, True), ("lenb", 0, False), ("wrp", 0, False), ("wrpb", 1, False),
+            ("wde", 0, False), ("wdeb", 1, False))
+TIMING_IDLE = (("rwlb", 1, True), ("rwl", 0, True), ("rs", 0, True), ("rwlx", 1, False), ("endst", 1, True),
+               ("done", 0, True), ("wrq", 0, False), ("wrqb", 1, False), ("wvvdd", 1, False), ("wvgnd", 0, False),
                ("wbl", 0, False), ("zrq", 1, False), ("zrqb", 0, False), ("zvvdd", 1, False), ("zvgnd", 0, False),
                ("zbl", 0, False))
 NETLISTS = {"xtop.": "haisram6.spice", "xtop.xtiming.": "haisram6_timing.spice", "xtop.xdec.": "haisram6_decoder.spice"}

@@ -293,3 +293,105 @@ findings and the fixes that the design carries are below.
        the slow corner.
      - ``benches/column_write.sp`` prints the virVDD peak and the time to the flip at every corner; row
        trimmed_write.
+
+Third review: the revised macro at the corners
+----------------------------------------------
+
+A clean-clone sign-off run of the revised macro was read run by run, and decks of its trim slice were rerun
+with more nodes saved. The access cycle was then revised (item 32) and read once more against the
+specification to break it (items 40 to 43). The findings are numbered on from the second review, in the
+order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The access cycle does not close within a period at slow: wl reached VDD about 10 us after the edge,
+       the write pulse ran to the falling clk edge, and the latches reopened only once the replica wordline
+       was near VDD, after the next rising edge, so every later access repeated the first.
+     - critical
+     - The end of an access is a stored state that reopens the latches once the pulse has ended, wl is down,
+       the write driver is off and rde is down. The wait for the old row's wlb moves to the start of the
+       next access, and wl is driven by a kit nand2 of the pulse enable and a row-and-write select that
+       settles before the edge.
+     - Row function_cycle (``function.cycle_us``, at most 21 us at slow and sf), function at slow and sf,
+       trimmed_write at slow and sf; ``benches/periph_timing.sp`` at every corner.
+   * - 33
+     - A failed operating point booked as the design's result: 15 of 16 trim samples at slow started their
+       search from ngspice's transient fallback.
+     - critical
+     - Every bench that solves an operating point fails when its log shows the fallback
+       (``benches/oplog.py``), and the trim slice's operating point is solved from stated node sets.
+     - ``tests/test_oplog.py`` (a log with the fallback must fail); rows trimmed_write, hold_snm,
+       hold_current_ratio and the well bias rows.
+   * - 34
+     - The trim deck's trapezoidal rule at a 0.2 us step flipped the dout keeper at the end of a read of 0.
+     - major
+     - The trim deck integrates with the gear method, as the function deck does, and the keeper is enabled
+       before the tri-state driver lets go.
+     - Row trimmed_write at tt; the column I/O keeper bench at every corner.
+   * - 35
+     - At ff, 70 C, 0.55 V the column reads 0 as 1, because 15 unselected cells lift the read-0 bitline
+       above the sense trip point.
+     - critical
+     - Open. The crossing becomes a project corner with a read row.
+     - ``crossings`` in signoff/pending.
+   * - 36
+     - At fs, 0 C no replica ends a pulse, and footer code 0 leaves ftb at 204 mV.
+     - major
+     - Open. The crossing becomes a project corner with rows for the pulse end and the code-0 level.
+     - ``crossings`` in signoff/pending.
+   * - 37
+     - The footer code moves neither the virGND peak nor the write time at slow, sf and tt.
+     - minor
+     - Not a failure by itself. The trim bench prints the found code and ftb at every corner.
+     - ``trim.trim_code`` and ``trim.ftb_mv`` at every corner of row trimmed_write.
+   * - 38
+     - virVDD rises above VDD in a write (0.645 V at tt in a trim sample).
+     - minor
+     - As item 31.
+     - ``benches/column_write.sp`` prints the virVDD peak.
+   * - 39
+     - The sign-off run took 368 core-minutes, about 185 minutes on 2 cores.
+     - major
+     - The trim search and its verification run as one ngspice run a sample, on the gear method.
+     - ``doc/bench_times.rst``.
+   * - 40
+     - The latches reopen at the start of every access if the end of an access is a level (wl down and the
+       write driver off), so the search's next we passes before wl rises and a write becomes a read.
+     - critical
+     - The end of an access is stored and cleared only by the next rising edge.
+     - Row function at sf with the search running; ``benches/periph_timing.sp`` with the pins moved 1 us
+       after the edge.
+   * - 41
+     - A pulse made from clk and an end condition that the end of the access clears starts again in the same
+       high phase.
+     - critical
+     - The stored end state holds the pulse enable off until the next rising edge.
+     - Row average_current (each write once); ``benches/periph_timing.sp`` with the pins moved in the high
+       phase.
+   * - 42
+     - Once the pre-discharge no longer waits for wlb, a read replica that crosses before the slowest cell's
+       dout has settled lets the bitline be cleared while the driver still passes it.
+     - major
+     - rde falls before the pre-discharge returns, the read replica is loaded more heavily than a column, and
+       the margin is printed.
+     - ``read_access.read_margin_us`` and ``function.read_margin_us`` at every corner; reads at pd 0 under
+       mismatch stand in signoff/pending as replica_pd0.
+   * - 43
+     - A write still open at the falling edge would be pulled back by a pre-discharge driven from clk.
+     - minor
+     - The pre-discharge returns only from the stored end state.
+     - Row function at slow and sf.
+   * - 44
+     - At fs, 70 C the read pulse ended 0.15 us after dout reached VDD, before the keeper's inverter had
+       flipped, and the keeper pulled the read 1 back to 0 (14 of 32 trim samples at fast and fs failed).
+     - critical
+     - As item 42, and rde falls only once dout and the keeper have settled.
+     - Row trimmed_write at fast and fs; ``read_margin_us`` at every corner.

@@ -64,5 +64,5 @@ def test_a_kept_node_or_an_idle_level_missing_from_the_netlist_fails(monkeypatch
 
 def test_nodes_below_the_checked_blocks_pass():
     present = {prefix: gen_benches.netlist_nodes(prefix) for prefix in gen_benches.NETLISTS}
-    assert gen_benches.missing_nodes(["xtop.xtrim.nokit", "xtop.len", "xtop.xtiming.pulx"], present) == []
+    assert gen_benches.missing_nodes(["xtop.xtrim.nokit", "xtop.len", "xtop.xtiming.endst"], present) == []
     assert gen_benches.missing_nodes(["xtop.nokit", "xtop.xdec.wlx3"], present) == ["xtop.nokit"]
