@@ -22,7 +22,8 @@ build/sky130_fd_sc_hd_junctions.spice: scripts/kit_junctions.py
 
 benches: $(GENERATED) trim-deck
 
-$(GENERATED) &: benches/gen_benches.py benches/idle_state.txt
+$(GENERATED) &: benches/gen_benches.py benches/idle_state.txt cells/haisram6.spice cells/haisram6_timing.spice \
+                 cells/haisram6_decoder.spice
 	$(PYTHON) benches/gen_benches.py
 
 # the idle levels that start the whole-macro benches; run it again after a change of the netlists
