@@ -347,9 +347,12 @@ class Slice:
         return False
 
 
-def idle_nodesets(circuit, levels, data, vdd):
-    """Node sets of the slice at rest: the idle macro's levels on the slice's own nodes, with the stored cells,
-    rails, bitline, wordlines and enables stated.
+def rest_state(circuit, levels, data, vdd):
+    """The slice at rest: the idle macro's levels on the slice's own nodes, with the stored cells, rails,
+    bitline, wordlines and enables stated, each clamped through the operating point, and vnwp as a node set.
+
+    Node sets alone still fell back at sf, because the load cells of the replicas flip or stay metastable
+    once Newton's method lets them go, so every logic node is held as an initial condition instead.
     """
     nodes = {}
     for node, level in levels.items():
@@ -375,7 +378,7 @@ def idle_nodesets(circuit, levels, data, vdd):
     if any(name.startswith(("xcol.", "wl", "bl")) for name in missing):
         raise MeasureError(f"the slice has none of the nodes {', '.join(missing[:5])}")
     nodes.update((name, level) for name, level in stated.items() if name not in missing)
-    lines = [f".nodeset v({name})={{{level}*vdd}}" for name, level in sorted(nodes.items(), key=lambda item: natural(item[0]))]
+    lines = [f".ic v({name})={{{nodes[name]}*vdd}}" for name in sorted(nodes, key=natural)]
     return lines + [f".nodeset v(vnwp)={vdd - WELL_BIAS_START:.4g}"]
 
 
@@ -580,10 +583,7 @@ class Plan:
                  f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                  f".include {os.path.join(ROOT, 'cells', 'haisram6_column.spice')}", ""]
         lines += circuit.lines() + self.pins()
-        # the cells are clamped through the operating point and every other node starts from its idle level
-        for row, value in initial_data().items():
-            lines.append(f".ic v(xcol.xcell{row}.q)={{{value}*vdd}} v(xcol.xcell{row}.qb)={{{1 - value}*vdd}}")
-        lines += idle_nodesets(circuit, idle_levels(), initial_data(), vdd)
+        lines += rest_state(circuit, idle_levels(), initial_data(), vdd)
         # the default gmin across every junction on vnwp outweighs the well bias at 0 C
         lines.append(f".option gmin={GMIN:g}")
         # the trapezoidal rule rings at 0.2 us steps and flipped the dout keeper at the end of a read

@@ -192,7 +192,7 @@ def test_the_run_pauses_after_every_code_and_switches_at_the_first_pass():
     assert control.index('echo "search_passed = $&passed"') < control.index("if passed eq 0")
 
 
-def test_the_deck_is_one_gear_run_with_node_sets(monkeypatch):
+def test_the_deck_is_one_gear_run_from_a_clamped_rest_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(trim, "kit_cell", lambda name: [f".subckt {name} A VGND VNB VPB VPWR Y", ".ends"])
@@ -201,8 +201,8 @@ def test_the_deck_is_one_gear_run_with_node_sets(monkeypatch):
     assert deck[0].startswith("haisram6 trim")
     assert ".option method=gear" in deck
     assert sum(line.startswith("tran ") for line in deck) == 1
-    assert sum(line.startswith(".nodeset") for line in deck) > 100
-    assert ".nodeset v(vnwp)=0.31" in deck
+    assert sum(line.startswith(".ic ") for line in deck) > 100
+    assert ".nodeset v(vnwp)=0.31" in deck and sum(line.startswith(".nodeset") for line in deck) == 1
     saved = next(line for line in deck if line.startswith(".save")).split()
     assert "v(dout)" in saved and "v(ftb)" in saved and "v(xcol.xcell15.q)" in saved
     assert len(saved) == 1 + 2 + 16
@@ -435,24 +435,24 @@ def test_liberty_pins_and_their_direction():
         trim.Kit("", os.path.join(CASES, "trim_absent.lib")).pins("sky130_fd_sc_hd__nand4_4")
 
 
-# node sets
+# state at rest
 
 def present_slice():
     text = present_netlist()
     return trim.Slice(text, trim.driven_rows([0]), kit(text))
 
 
-def nodesets(circuit, data=None):
-    lines = trim.idle_nodesets(circuit, trim.idle_levels(), data or trim.initial_data(), 0.55)
+def rest(circuit, data=None):
+    lines = trim.rest_state(circuit, trim.idle_levels(), data or trim.initial_data(), 0.55)
     found = {}
     for line in lines:
-        node, value = line[len(".nodeset v("):].split(")=")
+        node, value = line.split(" v(", 1)[1].split(")=")
         found[node] = value
     return found
 
 
-def test_node_sets_state_the_cells_rails_and_enables():
-    found = nodesets(present_slice())
+def test_rest_state_state_the_cells_rails_and_enables():
+    found = rest(present_slice())
     assert found["xcol.xcell3.q"] == "{1*vdd}" and found["xcol.xcell3.qb"] == "{0*vdd}"
     assert found["xcol.xcell4.q"] == "{0*vdd}"
     assert found["xcol.vvdd"] == "{1*vdd}" and found["xcol.vgnd"] == "{0*vdd}"
@@ -461,14 +461,14 @@ def test_node_sets_state_the_cells_rails_and_enables():
     assert found["vnwp"] == "0.31"
 
 
-def test_node_sets_follow_the_stored_data_in_both_orders():
+def test_rest_state_follow_the_stored_data_in_both_orders():
     data = {row: 1 - row % 2 for row in range(16)}
-    found = nodesets(present_slice(), data)
+    found = rest(present_slice(), data)
     assert found["xcol.xcell3.q"] == "{0*vdd}" and found["xcol.xcell4.q"] == "{1*vdd}"
 
 
-def test_node_sets_take_the_idle_levels_onto_the_slice():
-    found = nodesets(present_slice())
+def test_rest_state_take_the_idle_levels_onto_the_slice():
+    found = rest(present_slice())
     levels = trim.idle_levels()
     assert found["xtiming.rwlbon"] == f"{{{levels['xtop.xtiming.rwlbon']}*vdd}}"
     assert found["xio0.keep"] == f"{{{levels['xtop.xio0.keep']}*vdd}}"
@@ -479,11 +479,11 @@ def test_node_sets_take_the_idle_levels_onto_the_slice():
     assert "xtiming.pk" not in found
 
 
-def test_node_sets_need_the_column():
+def test_rest_state_need_the_column():
     circuit = present_slice()
     circuit.instances = [line for line in circuit.instances if not line.startswith("xcol ")]
     with pytest.raises(trim.MeasureError):
-        nodesets(circuit)
+        rest(circuit)
 
 
 def test_node_names_are_checked_through_the_hierarchy():

@@ -1,0 +1,336 @@
+Trim bench
+==========
+
+The trim bench (``benches/trim.py``) runs the trim search on a slice of the macro and then writes and reads
+the verified rows with the code that the search found. The slice is data bit 0: one column with its rails,
+its column I/O and the dout load, the input latches of the address, din0, we and the code, the input
+select, and the timing block, decoder, footer bias and well bias of the macro. The last five are taken
+from the haisram6 subcircuit of the netlist, with the top's vss named 0 and bit 0's nets named as the
+slice names them, so the slice follows a change of their ports. The other 15 columns are left out, and
+their gate and wire load stays on the wordlines (15 fF each) and on ftb (20 fF).
+
+Operation
+---------
+
+One ngspice run carries a whole sample. At nominal tt the verified rows are first written and read with
+the default code, as an untrimmed part does. The search then tries codes 0 to 5 on row 15 in the order of
+the search logic, and the run pauses after the second read of each code. ``.control`` logic compares the
+two reads with half the supply, as the bench does afterwards, and resumes only while a read is wrong. At
+the first pass it alters one of six selector sources, which hands every pin from the search's waveform to
+the waveform of that code's verification, and the run goes on with the rows written and read with the
+found code. The pins of the cycle after a decision are already set when the decision falls, so the
+verification starts one cycle later, and that cycle is the next code's first write (the inverse
+checkerboard to row 15 with code 5), which leaves every cell as it was. Where no code passes, the run ends
+after code 5 and the bench prints the strongest code's figures. The script judges the reads again from
+the log and fails if the run switched after another code than the reads pass.
+
+The run starts at rest. The pins begin at the levels of the idle macro of ``benches/idle_state.txt``
+(address 0, write enable and data low, code 2, pd 0), out of hold, and move to the first access 1 us
+later. Every idle level of a node that the slice holds is clamped by ``.ic`` through the operating point,
+except those of the footer bias and of the hold gate. The stored cells, both rails, the bitline, every
+wordline, the latch outputs and the enables are stated the same way, and vnwp has a node set 0.24 V below
+VDD. Node sets in place of the clamps converged at slow but fell back at sf sample 1, where the replicas'
+load cells flipped once Newton's method let them go (``doc/failures/trim_operating_point_fallback.md``).
+The log must show no transient fallback and no failed gmin or source stepping (``benches/oplog.py``), or
+the bench fails.
+
+The deck integrates with the gear method at a largest step of 0.2 us, as the function deck does. It saves
+dout, ftb and the 16 storage nodes. The decoder keeps the three driver cells of row 15 and of the verified
+rows and every kit cell that still drives one of them. Each row left out has its wlb held at VDD and its
+wl at VSS through 1 kOhm, and the Liberty input capacitance (tt, 1.8 V) of every removed cell stays on
+the nets that still have a driver or enter through a port. At present that removes 14 wlb, wl and wl
+buffer drivers and 14 row selects with their inverters, and puts 239.7 fF on clk, 238.8 fF on pul, 122.3
+fF on wq and 16.1 to 16.7 fF on each address line.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - op_converged
+     - 1 when the operating point converged; a fallback prints 0 and fails the run
+   * - trim_code
+     - the search's result, min(c + 1, 5) for the first passing code c, or 7
+   * - rows_verified
+     - rows written and read with the found code (TRIM_ROWS, row 0 by default), 0 after trim_code 7
+   * - write_ok, write_errors
+     - 1 when every read and every cell checked in the verification is right, and the count of those wrong
+   * - margin_mv
+     - worst distance of a read or cell from half the supply, on the right side when positive
+   * - ftb_mv
+     - largest ftb in the verification's write cycles, or in the strongest code's block after trim_code 7
+   * - default_ok, default_margin_mv
+     - the rows written and read with the default code, at nominal tt only
+
+Checks against the earlier bench
+--------------------------------
+
+The earlier bench ran the search and the verification as two runs, from operating points with the cells
+alone clamped, with the trapezoidal rule, and with every row select in the decoder. The decks below start
+from node sets, the first form of the fix. The committed bench, which clamps the same levels, gave the
+same figures on tt samples 5, 12 and 15 and slow sample 1, and 226.04 mV in place of 226.17 mV of ftb on
+slow sample 2 (``/tmp/bench/m_*``). Each change was run on
+the same samples with the sign-off start-up lines: ``trim.py`` with signoff's header for the sample and
+its netlist, by hand, since ``signoff sim`` runs samples from the first. The run folders are under
+``/tmp/bench`` on the machine that ran them (``b_`` the earlier bench, ``v1_`` one run with node sets and
+the trapezoidal rule, ``v2_`` the same with gear, ``n_`` the bench as committed), all schematic. CPU is
+the user time of the whole bench on a machine shared with other runs.
+
+.. list-table:: tt samples 5, 12 and 15 and slow samples 1 and 2
+   :header-rows: 1
+
+   * - Sample
+     - Bench
+     - Operating point
+     - trim_code
+     - write_ok (errors)
+     - margin_mv
+     - ftb_mv
+     - CPU (s)
+   * - tt 5
+     - earlier
+     - verification fell back
+     - 1
+     - 0 (20)
+     - -300.00
+     - 84.44
+     - 128.5
+   * - tt 5
+     - one run, trapezoidal
+     - converged
+     - 1
+     - 1 (0)
+     - 299.98
+     - 84.52
+     - 47.7
+   * - tt 5
+     - one run, gear
+     - converged
+     - 1
+     - 1 (0)
+     - 299.98
+     - 77.68
+     - 51.0
+   * - tt 5
+     - committed
+     - converged
+     - 1
+     - 1 (0)
+     - 299.97
+     - 79.16
+     - 40.9
+   * - tt 12
+     - earlier
+     - verification fell back
+     - 1
+     - 0 (16)
+     - -299.99
+     - 86.11
+     - 107.9
+   * - tt 12
+     - one run, trapezoidal
+     - converged
+     - 1
+     - 1 (0)
+     - 299.99
+     - 85.34
+     - 62.2
+   * - tt 12
+     - one run, gear
+     - converged
+     - 1
+     - 1 (0)
+     - 299.99
+     - 78.85
+     - 59.6
+   * - tt 12
+     - committed
+     - converged
+     - 1
+     - 1 (0)
+     - 299.99
+     - 79.10
+     - 43.4
+   * - tt 15
+     - earlier
+     - converged
+     - 1
+     - 0 (1)
+     - -299.98
+     - 85.57
+     - 65.3
+   * - tt 15
+     - one run, trapezoidal
+     - converged
+     - 1
+     - 1 (0)
+     - 299.98
+     - 85.57
+     - 62.0
+   * - tt 15
+     - one run, gear
+     - converged
+     - 1
+     - 1 (0)
+     - 299.98
+     - 78.39
+     - 43.1
+   * - tt 15
+     - committed
+     - converged
+     - 1
+     - 1 (0)
+     - 299.97
+     - 80.02
+     - 40.5
+   * - slow 1
+     - earlier
+     - search fell back
+     - 7
+     - 0 (1)
+     - -274.99
+     - 245.69
+     - 178.2
+   * - slow 1
+     - one run, trapezoidal
+     - converged
+     - 7
+     - 0 (1)
+     - -274.99
+     - 245.52
+     - 82.5
+   * - slow 1
+     - one run, gear
+     - converged
+     - 7
+     - 0 (1)
+     - -274.99
+     - 244.48
+     - 89.2
+   * - slow 1
+     - committed
+     - converged
+     - 7
+     - 0 (1)
+     - -274.99
+     - 219.34
+     - 67.8
+   * - slow 2
+     - one run, trapezoidal
+     - converged
+     - 7
+     - 0 (1)
+     - -275.02
+     - 232.79
+     - 106.2
+   * - slow 2
+     - one run, gear
+     - converged
+     - 7
+     - 0 (1)
+     - -275.00
+     - 236.02
+     - 108.2
+   * - slow 2
+     - committed
+     - converged
+     - 7
+     - 0 (1)
+     - -275.00
+     - 226.17
+     - 87.3
+
+Every search decision and every read agrees between the decks of a sample, within 0.05 mV of the
+supply or of 0 V. The earlier bench lost its tt 5 and tt 12 verifications to the fallback, and its tt 15
+verification to the dout keeper at the end of a read of 0 under the trapezoidal rule
+(``doc/failures/dout_keeper_trapezoidal.md``). The one run with the trapezoidal rule did not flip the keeper
+on tt 15, since its steps fall differently, so gear is kept for the reason of that note and not for a
+figure here. Gear lowers the largest ftb of a write by 6 to 8 mV at tt, the overshoot that the trapezoidal
+rule adds to the peak.
+
+Leaving out the row selects moves ftb_mv by 0.2 to 1.6 mV at tt but by 25 and 10 mV at slow samples 1 and
+2. That is the mismatch draw and not the circuit: ngspice draws each device's mismatch in the order of the
+flattened netlist, so removing devices of the decoder gives every device after it (footer bias, column I/O
+and column) another draw under the same seed. At slow without mismatch, the two decks put the string's
+top node at 366.6 and 366.7 mV and ftb at 223.8 and 223.9 mV 4.5 us into the first write, and their ftb
+peaks differ by 1.1 mV (50 us of the slow sample 1 deck with ``MC_MM_SWITCH=0``, ``/tmp/bench/diag``). For
+the same reason the earlier bench and this one are different draws for the blocks after the decoder.
+
+Times
+-----
+
+The operating point that used to fall back took about 67 s of CPU before the transient began (slow
+sample 1). A converged one takes about 5 s. At tt a sample now takes 41 to 43 s of CPU against 65 to 128 s
+before, and at slow, where every code is tried, 68 to 87 s against 178 s. In the sign-off run of slow
+samples 1 to 16 below, with two samples at a time beside other runs, a sample took 31 to 144 s of wall
+time, 84 s on average, where the clean-clone CI run of commit 55de358 took 2.4 min on average
+(``doc/bench_times.rst``).
+
+Results
+-------
+
+``signoff sim signoff/haisram6.toml trim --corner slow --samples 16 -j 2`` (schematic, the node sets of
+commit 202ff1e, run folders ``/tmp/bench/so_slow16/spec/trim/slow_sample_N``) converged at every sample,
+where the earlier bench fell back at 15 of 16. Samples 3, 4 and 13 found code 1. Sample 4 wrote (margin
+274.73 mV, ftb 57.65 mV), and samples 3 and 13 failed their verification with 1 and 2 errors. The other 13
+samples found no code, since every read of 1 returns 0 V at slow (review item 23), with ftb_mv from 218.1
+to 408.8 mV.
+
+The committed bench at the other corners (schematic, run by hand as above, ``/tmp/bench/m_*`` and, for
+the rows marked node sets, ``/tmp/bench/n_*``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - trim_code
+     - write_ok (errors)
+     - margin_mv
+     - ftb_mv
+     - CPU (s)
+   * - sf 1
+     - 1
+     - 1 (0)
+     - 274.95
+     - 28.68
+     - 50.2
+   * - sf 2
+     - 7
+     - 0 (1)
+     - -275.00
+     - 200.62
+     - 106.6
+   * - fs 1
+     - 7
+     - 0 (1)
+     - -269.39
+     - 332.71
+     - 118.0
+   * - fs 2, node sets
+     - 1
+     - 1 (0)
+     - 270.81
+     - 81.30
+     - 42.1
+   * - fast 1
+     - 1
+     - 1 (0)
+     - 324.60
+     - 84.33
+     - 26.8
+   * - fast 2, node sets
+     - 1
+     - 1 (0)
+     - 324.68
+     - 83.68
+     - 34.9
+   * - tt nominal, node sets
+     - 1
+     - 1 (0), default_ok 1 (299.98 mV)
+     - 299.98
+     - 78.65
+     - 51.4
+
+With node sets, sf sample 1 fell back and failed as a bench, and sf sample 2 converged with one load
+cell of the write replica (xtiming.xzload5) at its metastable point and then passed code 0. The clamped
+start gives that sample trim_code 7.
