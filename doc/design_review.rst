@@ -335,7 +335,8 @@ order in which they were raised.
      - major
      - The trim deck integrates with the gear method, as the function deck does, and the keeper is enabled
        before the tri-state driver lets go.
-     - Row trimmed_write at tt; the column I/O keeper bench at every corner.
+     - Row trimmed_write at tt; ``benches/column_keeper.sp`` ends reads of 0 and 1 at every corner with
+       both integration methods.
    * - 35
      - At ff, 70 C, 0.55 V the column reads 0 as 1, because 15 unselected cells lift the read-0 bitline
        above the sense trip point.

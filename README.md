@@ -73,23 +73,28 @@ Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Access cycle
 
-The input latches are transparent while clk is low and closed from each rising edge until the accessed row
-is off again. While clk is low every bitline is held at VSS. The rising edge releases the bitlines and
+Every access ends on a stored state. While it is set the input latches are transparent, every bitline is
+held at VSS and no pulse can start. It is set once the pulse has ended, the wordline is down and the write
+and read enables are off, and only the next rising edge of clk clears it. That edge closes the latches and
+releases the bitlines, and the pulse enable go rises once the replica row shows the previous row off. go
 lowers wlb of the addressed row through one falling kit NAND. A read lowers wlb alone, so a cell holding 1
 charges its bitline through its pull-up and the TG PMOS, while a cell holding 0 leaves it low. A write also
-raises wl, turns each column's wide header and footer off so that only the narrow pair feeds the rails, and
-drives every bitline to din. A read pulse ends when a replica bitline crosses its sense threshold, and pd sets
-how many replica cells charge it. A write pulse ends once two write replicas, one written with 1 and one with
-0 through rails of their own, have flipped and wl is up. The falling clk edge ends any pulse still open.
+raises wl through a kit NAND of go and a row-and-write select that settles while clk is low, turns each
+column's wide header and footer off so that only the narrow pair feeds the rails, and drives every bitline
+to din. A read pulse ends when a replica bitline crosses its sense threshold, and pd sets how many replica
+cells charge it. A write pulse ends once two write replicas, one written with 1 and one with 0 through rails
+of their own, have flipped and the replica wl is up. The falling clk edge ends any pulse still open, and the
+bitlines are pre-discharged only from the stored state, never from clk. At the end of a read the dout
+keeper is enabled before the tri-state driver lets go.
 
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | rising edge starts an access, 32.768 kHz |
-| addr[3:0], din[15:0], we | in | latched while clk is low |
+| addr[3:0], din[15:0], we | in | taken at the rising edge of clk, free to change once the access has ended |
 | dout[15:0] | out | read data, held until the next read |
 | hold_en | in | weakens the wide rail pair while clk is stopped |
 | ft_code[2:0] | in | footer-bias code for writes, 6 and 7 act as 5 |
-| pd[1:0] | in | pulse length, 0 is the shortest |
+| pd[1:0] | in | read pulse length, 0 is the shortest |
 | trim_start | in | while high the pins own the array and each rising edge clears the search |
 | trim_done | out | high once a search has ended |
 | trim_code[2:0] | out | 2 while cleared, then the result, 7 when no code wrote |
