@@ -90,7 +90,7 @@ keeper is enabled before the tri-state driver lets go.
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | rising edge starts an access, 32.768 kHz |
-| addr[3:0], din[15:0], we | in | taken at the rising edge of clk, free to change once the access has ended |
+| addr[3:0], din[15:0], we | in | taken at the rising edge of clk, may change from 1 us after it |
 | dout[15:0] | out | read data, held until the next read |
 | hold_en | in | weakens the wide rail pair while clk is stopped |
 | ft_code[2:0] | in | footer-bias code for writes, 6 and 7 act as 5 |
