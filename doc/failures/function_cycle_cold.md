@@ -34,7 +34,20 @@ repeats the first. At tt the latches reopen 0.3 us after the falling clk edge.
 
 ## Fix
 
-The timing block is being changed so that the end of an access is a stored state that reopens the latches
-once wl is down and the write driver is off, and the next edge waits for the old row's wlb instead. The
-row function_cycle in signoff/haisram6.toml holds cycle_us to 21 us at slow and sf, and the function bench
-prints the figures above at every corner.
+The end of an access is now a stored state in the timing block (doc/blocks.md, Access cycle). It reopens
+the latches once the pulse has ended, the replica wl is down and wde and rde are off, and the next edge
+waits for the old row's wlb before it starts a pulse. The row function_cycle in signoff/haisram6.toml holds
+cycle_us to 21 us at slow and sf. On the new timing block the function bench gave (function, schematic,
+`signoff sim`, one run per corner):
+
+| Figure | slow | sf | tt |
+|---|---|---|---|
+| errors | 0 | 0 | 0 |
+| well_bias_mv | 275.1 | 323.4 | 236.4 |
+| reopen_us | 19.214 | 21.120 | 1.706 |
+| wlb_up_us | 19.351 | 20.687 | 1.571 |
+| cycle_us | 19.351 | 21.120 | 1.706 |
+| read_margin_us | 11.547 | 10.107 | 0.977 |
+
+At sf the latches reopen 0.12 us later than the row allows, so function_cycle stands in signoff/pending
+there, with the first of its attempts recorded here.
