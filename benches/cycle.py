@@ -24,6 +24,15 @@ def first(time, values, level, rising, start, stop=None):
     return None
 
 
+def last_settle(time, values, level, rising, start, stop):
+    """Last crossing of level in the given sense before stop, or start when the signal never left that side."""
+    moments = [moment for moment in crossings(time, values, level, rising) if start < moment < stop]
+    if moments:
+        return moments[-1]
+    beyond = value_at(time, values, start) > level
+    return start if beyond == rising else None
+
+
 def value_at(time, values, moment):
     for index in range(1, len(time)):
         if time[index] >= moment:
@@ -48,7 +57,7 @@ def cycle_figures(time, signals, accesses):
     if len(edges) < len(accesses):
         raise DataError(f"{len(edges)} rising clock edges for {len(accesses)} accesses")
     go, length, rde = (signal(signals, name) for name in ("v(go)", "v(len)", "v(rde)"))
-    figures, errors, extra_pulses, overlaps, latest = [], 0, 0, 0, 0.0
+    figures, errors, extra_pulses, overlaps, latest, access = [], 0, 0, 0, 0.0, 0.0
     nvnwp = signal(signals, "v(vnwp)")
     figures.append(("well_bias_mv", 1000 * (vdd - value_at(time, nvnwp, edges[0]))))
     row_times = []
@@ -77,13 +86,15 @@ def cycle_figures(time, signals, accesses):
         sample = stop - SAMPLE_BEFORE
         if write:
             wl_up = first(time, wl, high, True, edge, stop)
+            wl_down = first(time, wl, low, False, go_down, stop) if go_down is not None else None
             flips = [first(time, signal(signals, f"v({column}.xcell{row}.q)"), half, bool(data), edge, stop)
                      for column in ("xcol", "xweak")]
             replica = first(time, signal(signals, "v(xtim.wflip)"), half, True, edge, stop)
-            errors += sum(moment is None for moment in flips + [wl_up, replica])
+            errors += sum(moment is None for moment in flips + [wl_up, wl_down, replica])
             latest_flip = max(since(moment) for moment in flips)
             figures += [(f"{label}_wl_us", since(wl_up)), (f"{label}_flip_us", latest_flip),
                         (f"{label}_replica_flip_us", since(replica)),
+                        (f"{label}_wl_fall_us", since(wl_down) - since(go_down)),
                         (f"{label}_margin_us", since(go_down) - max(latest_flip, since(replica)))]
             for column in ("xcol", "xweak"):
                 stored = value_at(time, signal(signals, f"v({column}.xcell{row}.q)"), sample) > half
@@ -100,10 +111,15 @@ def cycle_figures(time, signals, accesses):
                 if not data:
                     continue
                 bitline = first(time, signal(signals, f"v(bl{column})"), half, True, edge, stop)
-                dout_up = first(time, dout, high, True, edge, stop)
-                keep_down = first(time, signal(signals, f"v(xio{column}.keep)"), low, False, edge, stop)
+                # a dout already high from the read before counts from the edge
+                dout_up = last_settle(time, dout, high, True, edge, sample)
+                dout_half = last_settle(time, dout, half, True, edge, sample)
+                if not column:
+                    access = max(access, since(dout_half))
+                keep_down = last_settle(time, signal(signals, f"v(xio{column}.keep)"), low, False, edge, sample)
                 settled = max(since(dout_up), since(keep_down))
-                figures += [(f"{label}_bl{suffix}_us", since(bitline)),
+                figures += [(f"{label}_access{suffix}_us", since(dout_half)),
+                            (f"{label}_bl{suffix}_us", since(bitline)),
                             (f"{label}_ratio{suffix}", since(rbl) / since(bitline)),
                             (f"{label}_margin{suffix}_us", since(rde_down) - settled)]
     for (old, _), (new, opened) in zip(row_times, row_times[1:]):
@@ -112,7 +128,7 @@ def cycle_figures(time, signals, accesses):
         old_wlb = value_at(time, signal(signals, f"v(wlb{old})"), opened)
         old_wl = value_at(time, signal(signals, f"v(wl{old})"), opened)
         overlaps += old_wlb < high or old_wl > low
-    figures += [("cycle_us", latest), ("second_pulses", extra_pulses), ("overlaps", overlaps),
+    figures += [("access_us", access), ("cycle_us", latest), ("second_pulses", extra_pulses), ("overlaps", overlaps),
                 ("errors", errors)]
     return figures
 

@@ -1,24 +1,25 @@
 .subckt haisram6_decoder a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq go wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vnwp vdd vss
 * row select, active low
-* nand4_1: its falling edge starts the new row and only loads one inv_4 input
+* nand4_2: its falling edge through four series nfets starts the new row, and with nand4_1 the row select
+* settled 9.5 us after the latches opened at slow, 2.4 us before the next edge
 * every kit cell costs about 0.8 MB and 6 us of cpu per device in ngspice, so only the stages that missed a clock
 * phase at slow or sf on vnwp are above the _4 size
-xsel0 ab0 ab1 ab2 ab3 vss vss vnwp vdd rowb0 sky130_fd_sc_hd__nand4_1
-xsel1 a0 ab1 ab2 ab3 vss vss vnwp vdd rowb1 sky130_fd_sc_hd__nand4_1
-xsel2 ab0 a1 ab2 ab3 vss vss vnwp vdd rowb2 sky130_fd_sc_hd__nand4_1
-xsel3 a0 a1 ab2 ab3 vss vss vnwp vdd rowb3 sky130_fd_sc_hd__nand4_1
-xsel4 ab0 ab1 a2 ab3 vss vss vnwp vdd rowb4 sky130_fd_sc_hd__nand4_1
-xsel5 a0 ab1 a2 ab3 vss vss vnwp vdd rowb5 sky130_fd_sc_hd__nand4_1
-xsel6 ab0 a1 a2 ab3 vss vss vnwp vdd rowb6 sky130_fd_sc_hd__nand4_1
-xsel7 a0 a1 a2 ab3 vss vss vnwp vdd rowb7 sky130_fd_sc_hd__nand4_1
-xsel8 ab0 ab1 ab2 a3 vss vss vnwp vdd rowb8 sky130_fd_sc_hd__nand4_1
-xsel9 a0 ab1 ab2 a3 vss vss vnwp vdd rowb9 sky130_fd_sc_hd__nand4_1
-xsel10 ab0 a1 ab2 a3 vss vss vnwp vdd rowb10 sky130_fd_sc_hd__nand4_1
-xsel11 a0 a1 ab2 a3 vss vss vnwp vdd rowb11 sky130_fd_sc_hd__nand4_1
-xsel12 ab0 ab1 a2 a3 vss vss vnwp vdd rowb12 sky130_fd_sc_hd__nand4_1
-xsel13 a0 ab1 a2 a3 vss vss vnwp vdd rowb13 sky130_fd_sc_hd__nand4_1
-xsel14 ab0 a1 a2 a3 vss vss vnwp vdd rowb14 sky130_fd_sc_hd__nand4_1
-xsel15 a0 a1 a2 a3 vss vss vnwp vdd rowb15 sky130_fd_sc_hd__nand4_1
+xsel0 ab0 ab1 ab2 ab3 vss vss vnwp vdd rowb0 sky130_fd_sc_hd__nand4_2
+xsel1 a0 ab1 ab2 ab3 vss vss vnwp vdd rowb1 sky130_fd_sc_hd__nand4_2
+xsel2 ab0 a1 ab2 ab3 vss vss vnwp vdd rowb2 sky130_fd_sc_hd__nand4_2
+xsel3 a0 a1 ab2 ab3 vss vss vnwp vdd rowb3 sky130_fd_sc_hd__nand4_2
+xsel4 ab0 ab1 a2 ab3 vss vss vnwp vdd rowb4 sky130_fd_sc_hd__nand4_2
+xsel5 a0 ab1 a2 ab3 vss vss vnwp vdd rowb5 sky130_fd_sc_hd__nand4_2
+xsel6 ab0 a1 a2 ab3 vss vss vnwp vdd rowb6 sky130_fd_sc_hd__nand4_2
+xsel7 a0 a1 a2 ab3 vss vss vnwp vdd rowb7 sky130_fd_sc_hd__nand4_2
+xsel8 ab0 ab1 ab2 a3 vss vss vnwp vdd rowb8 sky130_fd_sc_hd__nand4_2
+xsel9 a0 ab1 ab2 a3 vss vss vnwp vdd rowb9 sky130_fd_sc_hd__nand4_2
+xsel10 ab0 a1 ab2 a3 vss vss vnwp vdd rowb10 sky130_fd_sc_hd__nand4_2
+xsel11 a0 a1 ab2 a3 vss vss vnwp vdd rowb11 sky130_fd_sc_hd__nand4_2
+xsel12 ab0 ab1 a2 a3 vss vss vnwp vdd rowb12 sky130_fd_sc_hd__nand4_2
+xsel13 a0 ab1 a2 a3 vss vss vnwp vdd rowb13 sky130_fd_sc_hd__nand4_2
+xsel14 ab0 a1 a2 a3 vss vss vnwp vdd rowb14 sky130_fd_sc_hd__nand4_2
+xsel15 a0 a1 a2 a3 vss vss vnwp vdd rowb15 sky130_fd_sc_hd__nand4_2
 
 * row select, active high
 * inv_4 is the one rising kit stage after the latches, and carries a nand2_8 input

@@ -79,6 +79,9 @@ def test_known_cycle():
     assert result["read1_len_us"] == pytest.approx(8.0, abs=0.02)
     assert result["read1_wlb_up_us"] == pytest.approx(11.2, abs=0.02)
     assert result["read1_rbl_us"] == pytest.approx(3.5, abs=0.02)
+    assert result["read1_access_us"] == pytest.approx(2.0 + 0.5 / 0.9, abs=0.02)
+    assert result["read1_access_weak_us"] == pytest.approx(2.6 + 0.5 / 0.9, abs=0.02)
+    assert result["access_us"] == pytest.approx(2.0 + 0.5 / 0.9, abs=0.02)
     assert result["read1_bl_us"] == pytest.approx(2.5, abs=0.02)
     assert result["read1_ratio"] == pytest.approx(1.4, abs=0.02)
     assert result["read1_margin_us"] == pytest.approx(5.0 - 3.2, abs=0.02)
@@ -88,6 +91,7 @@ def test_known_cycle():
     assert result["write0_flip_us"] == pytest.approx(5.0, abs=0.02)
     assert result["write0_replica_flip_us"] == pytest.approx(5.5, abs=0.02)
     assert result["write0_margin_us"] == pytest.approx(0.5, abs=0.02)
+    assert result["write0_wl_fall_us"] == pytest.approx(1.9, abs=0.02)
     assert result["write0_wlb_up_us"] == pytest.approx(20.4, abs=0.02)
     assert result["cycle_us"] == pytest.approx(20.4, abs=0.02)
     assert (result["second_pulses"], result["overlaps"], result["errors"]) == (0, 0, 0)
@@ -118,6 +122,20 @@ def test_lost_data_and_missing_edge_are_errors():
     result = figures(**{"v(wlb0)": [(0, 1)]})
     assert result["read1_wlb_us"] == pytest.approx(30.0, abs=0.02)
     assert result["errors"] >= 2
+    # a wordline left up after the pulse
+    result = figures(**{"v(wl1)": [(0, 0), (42, 0), (44, 0.9), (45, 1)]})
+    assert result["write0_wl_fall_us"] == pytest.approx(70.0 - 40.0 - 6.0, abs=0.1)
+    assert result["errors"] >= 1
+
+
+def test_dout_held_from_the_read_before():
+    # dout high from the start, with a dip in the read that must be timed from its last rise
+    result = figures(**{"v(dout)": [(0, 1)], "v(xio.keep)": [(0, 0)]})
+    assert result["read1_access_us"] == pytest.approx(0.0, abs=0.02)
+    assert result["read1_margin_us"] == pytest.approx(5.0, abs=0.02)
+    result = figures(**{"v(dout)": [(0, 1), (11, 1), (11.5, 0.2), (12, 0.2), (13, 1)]})
+    assert result["read1_access_us"] == pytest.approx(2.0 + 0.3 / 0.8, abs=0.02)
+    assert result["errors"] == 0
 
 
 def test_missing_column_fails():

@@ -69,15 +69,20 @@ low on a pulse still open), the replica wl is down and wde and rde are off. Only
 While endst is set the latches are transparent, the bitlines are held at VSS and go cannot start, so a second pulse
 in the same high phase is impossible whatever the pins do.
 
-The rising edge clears endst, len and pdis together (three copies of one gate). go then starts once len and pdis are
-low and the replica row shows the old row off (rwlb near VDD and rwl near VSS), and it is held until done or the
-falling edge. done latches the replica bitline sense `rs` in a read and both write replicas flipped with the replica
-wl up in a write, and is cleared through len, the input that also holds go off. The replica row is driven by the
-same kit cells as a real row, with a row of 16 cells and the row's wire load.
+The rising edge clears endst, len and pdis together. They are three copies of one gate, and clk and arm drive
+a series pair of nfets in each copy, so the clear takes one falling stage after the edge. go then starts once len and
+pdis are low and the replica row shows the old row off (rwlb near VDD and rwl near VSS), and it is held until done or
+the falling edge. done latches the replica bitline sense `rs` in a read. In a write it latches both write replicas
+flipped, taken from their written nodes (wrq up and zrq down), with the replica wl up. It is cleared through len, the
+input that also holds go off. The replica row is driven by the same kit cells as a real row, with a row of 16 cells
+and the row's wire load. The go buffer drives the row drivers and three nand gates (kon, wdeb and wrpb) that derive
+the read and write enables from go and the write flag.
 
 At the end of a read, go falls, kon rises and only then rde falls, so the keeper holds dout before the tri-state
 driver lets go. The replica bitline must cross after the slowest cell's dout and the keeper have settled, which
 periph_timing prints as the read margin on a column with 75 fF more on its bitline (a cell about 2.7 times weaker).
+The replica bitline carries a 17 um by 17 um MIM capacitor, so that at pd 0 it crosses 1.2 to 1.4 times later than
+the weak column's bitline.
 
 The trim search (module `haisram6_trim`) has inputs clk, trim_start and dout[15:0] and outputs own, addr[3:0],
 din[15:0], we, code[2:0], trim_done and trim_code[2:0], every output straight from a register. Its SPICE

@@ -27,5 +27,5 @@ decoder's own complement of wq, so a deselect falls through its nfet, and the wl
 latest of the latches reopening and the old row's wlb back up is now 20.05 us after the edge at slow and
 20.8 us at sf, with no error in four accesses and four reads (periph_timing, slow and sf, schematic).
 
-At sf the nor on the replicas is slower than the nand was (wflip 15.1 us after the edge against 10.3 us), so the
-write of 1 at sf is ended by the falling clk edge, 0.83 us after the written cell's flip. This is still open.
+At sf the nor on the replicas was slower than the nand (wflip 15.1 us after the edge against 10.3 us), so the
+write of 1 at sf was ended by the falling clk edge. write_end_regenerating_node.md has the fix.
