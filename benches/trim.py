@@ -9,7 +9,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from gen_benches import GMIN, PERIOD, ROWS, SETUP, WELL_BIAS_START, Stimulus, edge_time, idle_levels  # noqa: E402
+from gen_benches import (GMIN, PERIOD, ROWS, SETUP, TIMING_IDLE, TOP_IDLE, WELL_BIAS_START, Stimulus,  # noqa: E402
+                         edge_time, idle_levels)
 from measure import MeasureError, count_errors, read_values  # noqa: E402
 from oplog import OperatingPointError, check as check_log  # noqa: E402
 from slots import take_slot  # noqa: E402
@@ -364,19 +365,27 @@ def rest_state(circuit, levels, data, vdd):
             continue
         if circuit.has_node(name):
             nodes[name] = level
-    stated = {"xcol.vvdd": 1, "xcol.vgnd": 0, "bl": 0, "ftb": 0, "hld": 0, "hldb": 1, "pul": 1, "pdis": 1,
-              "len": 1, "lenb": 0, "wrp": 0, "wrpb": 1, "wde": 0, "wdeb": 1, "rde": 0, "rdeb": 1}
+    stated = {"xcol.vvdd": 1, "xcol.vgnd": 0, "bl": 0, "ftb": 0, "hld": 0, "hldb": 1}
+    required = set(stated)
+    for prefix, table in (("", TOP_IDLE), ("xtiming.", TIMING_IDLE)):
+        for name, level, kept in table:
+            stated[prefix + name] = level
+            if kept:
+                required.add(prefix + name)
     for row in range(ROWS):
         stated[f"wl{row}"] = 0
         stated[f"wlb{row}"] = 1
+        stated[f"xdec.wlx{row}"] = 1
         stated[f"xcol.xcell{row}.q"] = data[row]
         stated[f"xcol.xcell{row}.qb"] = 1 - data[row]
+        required.update((f"wl{row}", f"wlb{row}", f"xcol.xcell{row}.q", f"xcol.xcell{row}.qb"))
     for name, pin, true, complement in LATCHES:
         level = START_PINS[pin]
         stated.update({true: level, complement: 1 - level, f"{name}.m": level, f"{name}.x": level})
     missing = sorted(name for name in stated if not circuit.has_node(name))
-    if any(name.startswith(("xcol.", "wl", "bl")) for name in missing):
-        raise MeasureError(f"the slice has none of the nodes {', '.join(missing[:5])}")
+    lost = [name for name in missing if name in required]
+    if lost:
+        raise MeasureError(f"the slice has none of the nodes {', '.join(lost[:5])}")
     nodes.update((name, level) for name, level in stated.items() if name not in missing)
     lines = [f".ic v({name})={{{nodes[name]}*vdd}}" for name in sorted(nodes, key=natural)]
     return lines + [f".nodeset v(vnwp)={vdd - WELL_BIAS_START:.4g}"]

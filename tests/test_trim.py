@@ -306,9 +306,10 @@ def test_the_blocks_come_from_the_present_top():
     top = trim.subcircuit(read(os.path.join(ROOT, "cells", "haisram6.spice")), "haisram6")
     lines = {line.split()[0]: line for line in trim.top_blocks(top)}
     assert sorted(lines) == ["xdec", "xftbias", "xio0", "xtiming", "xwell"]
-    assert lines["xio0"] == "xio0 bl dq0 dqb0 pdis wde wdeb rde rdeb dout vnwp vdd 0 haisram6_colio"
+    assert lines["xio0"] == "xio0 bl dq0 dqb0 pdis wde wdeb rde rdeb kon konb dout vnwp vdd 0 haisram6_colio"
+    assert lines["xdec"].startswith("xdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 wq go wl0 ")
     assert lines["xdec"].endswith(" wlb15 vnwp vdd 0 haisram6_decoder_slice")
-    assert " pul " in lines["xtiming"] and " vss " not in lines["xtiming"]
+    assert " go " in lines["xtiming"] and " kon konb " in lines["xtiming"] and " vss " not in lines["xtiming"]
 
 
 def test_the_blocks_follow_the_new_ports():
@@ -329,8 +330,9 @@ def test_a_top_without_one_of_the_blocks_is_refused():
 
 
 def test_the_top_comes_from_the_netlist_where_it_is():
-    assert " go " in " ".join(trim.top_netlist(new_netlist()))
-    assert " pul " in " ".join(trim.top_netlist(present_netlist()))
+    # the made-up top has no trim search and the project's top has one
+    assert not [line for line in trim.top_netlist(new_netlist()) if line.startswith("xtrim ")]
+    assert [line for line in trim.top_netlist(present_netlist()) if line.startswith("xtrim ")]
 
 
 # the decoder's rows that the slice leaves out
@@ -350,6 +352,7 @@ def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
     assert cells.count("sky130_fd_sc_hd__nand4_1") == 16
     assert cells.count("sky130_fd_sc_hd__inv_4") == 16
+    assert cells.count("sky130_fd_sc_hd__nor2_4") == 16
     # a nand2_8 each for wlb and wl of the two driven rows, their inv_16 and the inv_16 on wq
     assert cells.count("sky130_fd_sc_hd__nand2_8") == 4
     assert cells.count("sky130_fd_sc_hd__inv_16") == 3
@@ -363,26 +366,33 @@ def test_slice_decoder_holds_idle_rows_off_and_keeps_their_load():
     assert ["rslice_wlb3", "wlb3", "vdd", "1k"] in ties and ["rslice_wl3", "wl3", "vss", "1k"] in ties
     assert len(ties) == 30
     found = loads(lines)
-    # fifteen rows of nand3_4 and nand4_4 inputs on clk, about 17 fF a row
-    assert found["clk"] == pytest.approx(15 * 17.122, rel=1e-3)
-    assert found["pul"] == pytest.approx(15 * (8.587 + 8.472), rel=1e-3)
-    assert found["wq"] == pytest.approx(15 * 8.739, rel=1e-3)
-    # the row select of a row left out keeps its inv_4 and carries the drivers' inputs
-    assert found["row3"] == pytest.approx(8.776 + 8.533, rel=1e-3)
-    assert "row15" not in found and "wlx3" not in found
+    # fifteen rows of two nand2_8 a inputs on go
+    assert found["go"] == pytest.approx(15 * 2 * 16.933, rel=1e-3)
+    # the selects of a row left out keep their inv_4 and nor2_4 and carry the drivers' b inputs
+    assert found["row3"] == pytest.approx(17.205, rel=1e-3)
+    assert found["rw3"] == pytest.approx(17.205, rel=1e-3)
+    assert "row15" not in found and "rw15" not in found and "wlx3" not in found
+    assert "wq" not in found and "wqb" not in found
 
 
 def test_pruned_decoder_drops_the_row_selects_and_keeps_their_load_on_the_latches():
     lines = trim.decoder_slice(present_decoder(), {0, 15}, kit())
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
     assert cells.count("sky130_fd_sc_hd__nand4_1") == 2 and cells.count("sky130_fd_sc_hd__inv_4") == 2
+    assert cells.count("sky130_fd_sc_hd__nor2_4") == 2
     names = {line.split()[0] for line in lines if line.startswith("x")}
-    assert names == {"xsel0", "xsel15", "xrow0", "xrow15", "xwlb0", "xwlb15", "xwlx0", "xwlx15", "xwl0", "xwl15"}
+    assert names == {f"{prefix}{row}" for prefix in ("xsel", "xrow", "xrw", "xwlb", "xwlx", "xwl")
+                     for row in (0, 15)} | {"xwqb"}
     found = loads(lines)
-    assert found["clk"] == pytest.approx(14 * 17.122, rel=1e-3)
+    assert found["go"] == pytest.approx(14 * 2 * 16.933, rel=1e-3)
+    # the inv_16 on wq stays for the two kept row selects and carries the other fourteen nor2_4 b inputs
+    assert found["wqb"] == pytest.approx(14 * 8.687, rel=1e-3)
+    assert "wq" not in found
     # each address line feeds eight row selects, seven of them left out, on pins that differ by row
     assert 7 * 2.29 < found["a0"] < 7 * 2.40 and 7 * 2.29 < found["ab3"] < 7 * 2.40
-    assert not any(net.startswith(("row", "rowb")) for net in found)
+    assert not any(net.startswith(("row", "rw")) for net in found)
+    assert set(found) == {"go", "wqb"} | {f"a{bit}" for bit in range(4)} | {f"ab{bit}" for bit in range(4)}
+    assert len([line for line in lines if line.startswith("rslice_")]) == 28
 
 
 def test_pruned_decoder_with_the_new_ports():
@@ -409,13 +419,13 @@ def test_decoder_with_the_new_ports_unpruned_loads_its_inner_selects():
 
 def test_slice_decoder_refuses_a_damaged_decoder():
     lines = present_decoder()
-    with pytest.raises(trim.MeasureError):
+    with pytest.raises(trim.MeasureError, match="three driver cells"):
         trim.decoder_slice([line for line in lines if not line.startswith("xwlx7 ")], {15}, kit())
-    with pytest.raises(trim.MeasureError):
+    with pytest.raises(trim.MeasureError, match="subcircuit is missing"):
         trim.decoder_slice(lines[1:], {15}, kit())
-    with pytest.raises(trim.MeasureError):
+    with pytest.raises(trim.MeasureError, match="haisram6_timing is not in"):
         trim.subcircuit("\n".join(lines), "haisram6_timing")
-    with pytest.raises(trim.MeasureError):
+    with pytest.raises(trim.MeasureError, match="buf_16 is not in"):
         trim.decoder_slice([line.replace("sky130_fd_sc_hd__inv_16", "sky130_fd_sc_hd__buf_16") for line in lines],
                            {15}, kit())
 
@@ -423,7 +433,8 @@ def test_slice_decoder_refuses_a_damaged_decoder():
 def test_a_kit_cell_with_the_wrong_port_count_is_refused():
     lines = present_decoder()
     damaged = [line.replace(" vss vss vnwp vdd wlx3 ", " vss vnwp vdd wlx3 ") for line in lines]
-    with pytest.raises(trim.MeasureError):
+    assert damaged != lines
+    with pytest.raises(trim.MeasureError, match="nand2_8 has 7 ports, but an instance gives 6"):
         trim.decoder_slice(damaged, {15}, kit())
 
 
@@ -432,6 +443,11 @@ def test_liberty_pins_and_their_direction():
     assert pins["D"] == ("input", pytest.approx(8.739))
     assert pins["A"][1] < pins["D"][1]
     assert pins["Y"][0] == "output"
+    pins = kit().pins("sky130_fd_sc_hd__nand2_8")
+    assert pins["A"] == ("input", pytest.approx(16.933)) and pins["B"] == ("input", pytest.approx(17.205))
+    assert pins["Y"] == ("output", 0.0)
+    pins = kit().pins("sky130_fd_sc_hd__nor2_4")
+    assert pins["A"] == ("input", pytest.approx(8.733)) and pins["B"] == ("input", pytest.approx(8.687))
     with pytest.raises(trim.MeasureError):
         trim.Kit("", os.path.join(CASES, "trim_absent.lib")).pins("sky130_fd_sc_hd__nand4_4")
 
@@ -459,6 +475,11 @@ def test_rest_state_state_the_cells_rails_and_enables():
     assert found["xcol.vvdd"] == "{1*vdd}" and found["xcol.vgnd"] == "{0*vdd}"
     assert found["wl15"] == "{0*vdd}" and found["wlb15"] == "{1*vdd}" and found["bl"] == "{0*vdd}"
     assert found["hld"] == "{0*vdd}" and found["hldb"] == "{1*vdd}" and found["ftb"] == "{0*vdd}"
+    assert found["go"] == "{0*vdd}" and found["kon"] == "{1*vdd}" and found["konb"] == "{0*vdd}"
+    assert found["xtiming.endst"] == "{1*vdd}" and found["xtiming.done"] == "{0*vdd}"
+    assert found["xtiming.rwlb"] == "{1*vdd}" and found["xtiming.rwl"] == "{0*vdd}"
+    assert found["xdec.wlx15"] == "{1*vdd}" and "xdec.wlx3" not in found
+    assert "pul" not in found
     assert found["vnwp"] == "0.31"
 
 
@@ -483,7 +504,16 @@ def test_rest_state_take_the_idle_levels_onto_the_slice():
 def test_rest_state_need_the_column():
     circuit = present_slice()
     circuit.instances = [line for line in circuit.instances if not line.startswith("xcol ")]
-    with pytest.raises(trim.MeasureError):
+    with pytest.raises(trim.MeasureError, match="xcol"):
+        rest(circuit)
+
+
+def test_rest_state_need_the_stored_end_state(monkeypatch):
+    circuit = present_slice()
+    timing = circuit.definitions["haisram6_timing"]
+    monkeypatch.setitem(circuit.definitions, "haisram6_timing",
+                        [timing[0]] + [line.replace(" endst ", " endx2 ") for line in timing[1:]])
+    with pytest.raises(trim.MeasureError, match="xtiming.endst"):
         rest(circuit)
 
 

@@ -208,4 +208,54 @@ library ("trim_kit") {
             direction : "output";
         }
     }
+    cell ("sky130_fd_sc_hd__nor2_4") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VNB") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VPB") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_ground";
+        }
+        pin ("A") {
+            capacitance : 0.0087330000;
+            direction : "input";
+        }
+        pin ("B") {
+            capacitance : 0.0086870000;
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+        }
+    }
+    cell ("sky130_fd_sc_hd__nand2_8") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VNB") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VPB") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_ground";
+        }
+        pin ("A") {
+            capacitance : 0.0169330000;
+            direction : "input";
+        }
+        pin ("B") {
+            capacitance : 0.0172050000;
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+        }
+    }
 }

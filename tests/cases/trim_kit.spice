@@ -15,3 +15,7 @@
 .ends
 .subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
 .ends
+.subckt sky130_fd_sc_hd__nor2_4 A B VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__nand2_8 A B VGND VNB VPB VPWR Y
+.ends
