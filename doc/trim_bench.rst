@@ -28,8 +28,10 @@ The run starts at rest. The pins begin at the levels of the idle macro of ``benc
 (address 0, write enable and data low, code 2, pd 0), out of hold, and move to the first access 1 us
 later. Every idle level of a node that the slice holds is clamped by ``.ic`` through the operating point,
 except those of the footer bias and of the hold gate. The stored cells, both rails, the bitline, every
-wordline, the latch outputs and the enables are stated the same way, and vnwp has a node set 0.24 V below
-VDD. Node sets in place of the clamps converged at slow but fell back at sf sample 1, where the replicas'
+wordline and wlx, the latch outputs, go, the keeper enables and the other enables, and the timing block's
+stored end state, done, sense and replica row are stated the same way, from the tables that the whole-macro
+benches use (``benches/gen_benches.py``), and vnwp has a node set 0.24 V below VDD. A stated node that the
+timing block must have (endst, for example) and the slice lacks fails the bench. Node sets in place of the clamps converged at slow but fell back at sf sample 1, where the replicas'
 load cells flipped once Newton's method let them go (``doc/failures/trim_operating_point_fallback.md``).
 The log must show no transient fallback and no failed gmin or source stepping (``benches/oplog.py``), or
 the bench fails.
@@ -38,9 +40,9 @@ The deck integrates with the gear method at a largest step of 0.2 us, as the fun
 dout, ftb and the 16 storage nodes. The decoder keeps the three driver cells of row 15 and of the verified
 rows and every kit cell that still drives one of them. Each row left out has its wlb held at VDD and its
 wl at VSS through 1 kOhm, and the Liberty input capacitance (tt, 1.8 V) of every removed cell stays on
-the nets that still have a driver or enter through a port. At present that removes 14 wlb, wl and wl
-buffer drivers and 14 row selects with their inverters, and puts 239.7 fF on clk, 238.8 fF on pul, 122.3
-fF on wq and 16.1 to 16.7 fF on each address line.
+the nets that still have a driver or enter through a port. With rows 0 and 15 driven, that removes 14 of
+each of xwlb, xwlx and xwl, 14 row selects (nand4_1 and inv_4) and 14 row and write selects (nor2_4), and
+puts 474.1 fF on go, 121.6 fF on wqb and 16.1 to 16.7 fF on each address line.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -65,7 +67,8 @@ fF on wq and 16.1 to 16.7 fF on each address line.
 Checks against the earlier bench
 --------------------------------
 
-The earlier bench ran the search and the verification as two runs, from operating points with the cells
+The figures of this section were taken on the previous access cycle (pulse on pul, decoder on clk). The
+earlier bench ran the search and the verification as two runs, from operating points with the cells
 alone clamped, with the trapezoidal rule, and with every row select in the decoder. The decks below start
 from node sets, the first form of the fix. The committed bench, which clamps the same levels, gave the
 same figures on tt samples 5, 12 and 15 and slow sample 1, and 226.04 mV in place of 226.17 mV of ftb on
@@ -259,25 +262,17 @@ the same reason the earlier bench and this one are different draws for the block
 Times
 -----
 
-The operating point that used to fall back took about 67 s of CPU before the transient began (slow
-sample 1). A converged one takes about 5 s. At tt a sample now takes 41 to 43 s of CPU against 65 to 128 s
-before, and at slow, where every code is tried, 68 to 87 s against 178 s. In the sign-off run of slow
-samples 1 to 16 below, with two samples at a time beside other runs, a sample took 31 to 144 s of wall
-time, 84 s on average, where the clean-clone CI run of commit 55de358 took 2.4 min on average
-(``doc/bench_times.rst``).
+On the access cycle with the stored end state, a sample that passes at code 0 took 32 to 62 s of CPU at the
+corners below and 50 s at nominal tt with the default rows. fs sample 4, which tried every code, took 114.5 s.
+The runs went one sample at a time (``-j 1``), at most three of them beside other runs, and the CPU is that of
+the ngspice process.
 
 Results
 -------
 
-``signoff sim signoff/haisram6.toml trim --corner slow --samples 16 -j 2`` (schematic, the node sets of
-commit 202ff1e, run folders ``/tmp/bench/so_slow16/spec/trim/slow_sample_N``) converged at every sample,
-where the earlier bench fell back at 15 of 16. Samples 3, 4 and 13 found code 1. Sample 4 wrote (margin
-274.73 mV, ftb 57.65 mV), and samples 3 and 13 failed their verification with 1 and 2 errors. The other 13
-samples found no code, since every read of 1 returns 0 V at slow (review item 23), with ftb_mv from 218.1
-to 408.8 mV.
-
-The committed bench at the other corners (schematic, run by hand as above, ``/tmp/bench/m_*`` and, for
-the rows marked node sets, ``/tmp/bench/n_*``):
+``signoff sim signoff/haisram6.toml trim --corner CORNER -j 1 --samples 4`` and, for nominal tt,
+``--samples 0`` (schematic, run folders ``/tmp/bench/nc_CORNER/spec/trim/CORNER_sample_N`` and
+``/tmp/bench/nc_tt_nom/spec/trim/tt``). The operating point converged in every run.
 
 .. list-table::
    :header-rows: 1
@@ -288,49 +283,118 @@ the rows marked node sets, ``/tmp/bench/n_*``):
      - margin_mv
      - ftb_mv
      - CPU (s)
-   * - sf 1
-     - 1
-     - 1 (0)
-     - 274.95
-     - 28.68
-     - 50.2
-   * - sf 2
-     - 7
-     - 0 (1)
-     - -275.00
-     - 200.62
-     - 106.6
-   * - fs 1
-     - 7
-     - 0 (1)
-     - -269.39
-     - 332.71
-     - 118.0
-   * - fs 2, node sets
-     - 1
-     - 1 (0)
-     - 270.81
-     - 81.30
-     - 42.1
-   * - fast 1
-     - 1
-     - 1 (0)
-     - 324.60
-     - 84.33
-     - 26.8
-   * - fast 2, node sets
-     - 1
-     - 1 (0)
-     - 324.68
-     - 83.68
-     - 34.9
-   * - tt nominal, node sets
+   * - tt nominal
      - 1
      - 1 (0), default_ok 1 (299.98 mV)
      - 299.98
-     - 78.65
-     - 51.4
+     - 78.59
+     - 50
+   * - slow 1
+     - 1
+     - 1 (0)
+     - 274.99
+     - 41.78
+     - 44.1
+   * - slow 2
+     - 1
+     - 1 (0)
+     - 274.93
+     - 41.75
+     - 31.7
+   * - slow 3
+     - 1
+     - 0 (2)
+     - -274.99
+     - 43.21
+     - 34.2
+   * - slow 4
+     - 1
+     - 1 (0)
+     - 274.99
+     - 46.60
+     - 33.2
+   * - sf 1
+     - 1
+     - 1 (0)
+     - 274.96
+     - 29.81
+     - 53.2
+   * - sf 2
+     - 1
+     - 1 (0)
+     - 274.96
+     - 30.58
+     - 42.0
+   * - sf 3
+     - 1
+     - 1 (0)
+     - 274.95
+     - 32.01
+     - 41.3
+   * - sf 4
+     - 1
+     - 1 (0)
+     - 274.95
+     - 31.83
+     - 62.0
+   * - fs 1
+     - 1
+     - 1 (0)
+     - 269.00
+     - 81.46
+     - 41.1
+   * - fs 2
+     - 1
+     - 0 (2)
+     - -275.00
+     - 79.21
+     - 36.6
+   * - fs 3
+     - 1
+     - 1 (0)
+     - 270.32
+     - 81.85
+     - 48.8
+   * - fs 4
+     - 7
+     - 0 (1)
+     - -275.00
+     - 332.27
+     - 114.5
+   * - fast 1
+     - 1
+     - 1 (0)
+     - 324.69
+     - 87.64
+     - 35.8
+   * - fast 2
+     - 1
+     - 0 (2)
+     - -324.61
+     - 83.93
+     - 45.1
+   * - fast 3
+     - 1
+     - 1 (0)
+     - 324.60
+     - 85.75
+     - 44.2
+   * - fast 4
+     - 1
+     - 1 (0)
+     - 324.72
+     - 86.40
+     - 41.9
 
-With node sets, sf sample 1 fell back and failed as a bench, and sf sample 2 converged with one load
-cell of the write replica (xtiming.xzload5) at its metastable point and then passed code 0. The clamped
-start gives that sample trim_code 7.
+The nominal runs of slow, sf and fast found code 1 and wrote (274.99, 274.96 and 324.72 mV of margin). Every
+read of 1 at slow now returns 1, so slow finds code 1 where it found none on the previous cycle.
+
+Three samples fail. At slow sample 3 the row select of row 0 had not settled when go started, after the address
+moved from row 15 to row 0, and wl0 never rose (``doc/failures/row_select_late_slow.md``). At fs the write
+replicas ended the write of 0 before the cell flipped, at sample 2 on row 0 and at sample 4 on row 15 at every
+code (``doc/failures/write0_short_pulse_fs.md``). Both are the design's. At fast sample 2 the cells were upset
+by ngspice where the run resumed after the decision, and a run without the pause kept them
+(``doc/failures/trim_resume_upset_fast.md``), so that error is the bench's and is not yet mended.
+
+The same runs also ran trimmed_write_0v5 at each corner, which the limits ask for at tt only. At 0.5 V every
+sample of slow and sf found no code (trim_code 7).
