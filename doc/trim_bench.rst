@@ -386,7 +386,8 @@ Results
      - 86.40
      - 41.9
 
-The nominal runs of slow, sf and fast found code 1 and wrote (274.99, 274.96 and 324.72 mV of margin). Every
+The nominal runs of slow, sf, fs and fast found code 1 and wrote (274.99, 274.96, 270.15 and 324.72 mV of
+margin). Every
 read of 1 at slow now returns 1, so slow finds code 1 where it found none on the previous cycle.
 
 Three samples fail. At slow sample 3 the row select of row 0 had not settled when go started, after the address
@@ -397,4 +398,5 @@ by ngspice where the run resumed after the decision, and a run without the pause
 (``doc/failures/trim_resume_upset_fast.md``), so that error is the bench's and is not yet mended.
 
 The same runs also ran trimmed_write_0v5 at each corner, which the limits ask for at tt only. At 0.5 V every
-sample of slow and sf found no code (trim_code 7).
+sample of slow and sf found no code (trim_code 7), every sample of fast found code 1 and wrote, and at fs the
+samples ranged from code 1 with a write to code 7.
