@@ -350,7 +350,7 @@ def test_slice_decoder_keeps_the_drivers_of_the_driven_rows_only():
     assert lines[0].startswith(".subckt haisram6_decoder_slice ")
     assert lines[-1] == ".ends haisram6_decoder_slice"
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
-    assert cells.count("sky130_fd_sc_hd__nand4_1") == 16
+    assert cells.count("sky130_fd_sc_hd__nand4_2") == 16
     assert cells.count("sky130_fd_sc_hd__inv_4") == 16
     assert cells.count("sky130_fd_sc_hd__nor2_4") == 16
     # a nand2_8 each for wlb and wl of the two driven rows, their inv_16 and the inv_16 on wq
@@ -378,7 +378,7 @@ def test_slice_decoder_holds_idle_rows_off_and_keeps_their_load():
 def test_pruned_decoder_drops_the_row_selects_and_keeps_their_load_on_the_latches():
     lines = trim.decoder_slice(present_decoder(), {0, 15}, kit())
     cells = [line.split()[-1] for line in lines if line.startswith("x")]
-    assert cells.count("sky130_fd_sc_hd__nand4_1") == 2 and cells.count("sky130_fd_sc_hd__inv_4") == 2
+    assert cells.count("sky130_fd_sc_hd__nand4_2") == 2 and cells.count("sky130_fd_sc_hd__inv_4") == 2
     assert cells.count("sky130_fd_sc_hd__nor2_4") == 2
     names = {line.split()[0] for line in lines if line.startswith("x")}
     assert names == {f"{prefix}{row}" for prefix in ("xsel", "xrow", "xrw", "xwlb", "xwlx", "xwl")

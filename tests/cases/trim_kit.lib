@@ -33,6 +33,39 @@ library ("trim_kit") {
             direction : "output";
         }
     }
+    cell ("sky130_fd_sc_hd__nand4_2") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VNB") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VPB") {
+            pg_type : "primary_ground";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_ground";
+        }
+        pin ("A") {
+            capacitance : 0.0042940000;
+            direction : "input";
+        }
+        pin ("B") {
+            capacitance : 0.0043790000;
+            direction : "input";
+        }
+        pin ("C") {
+            capacitance : 0.0043170000;
+            direction : "input";
+        }
+        pin ("D") {
+            capacitance : 0.0044380000;
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+        }
+    }
     cell ("sky130_fd_sc_hd__inv_4") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";

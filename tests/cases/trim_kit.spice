@@ -1,6 +1,8 @@
 * port order of the kit cells that the trim tests use
 .subckt sky130_fd_sc_hd__nand4_1 A B C D VGND VNB VPB VPWR Y
 .ends
+.subckt sky130_fd_sc_hd__nand4_2 A B C D VGND VNB VPB VPWR Y
+.ends
 .subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y
 .ends
 .subckt sky130_fd_sc_hd__nand3_4 A B C VGND VNB VPB VPWR Y
