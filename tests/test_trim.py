@@ -388,8 +388,8 @@ def test_pruned_decoder_drops_the_row_selects_and_keeps_their_load_on_the_latche
     # the inv_16 on wq stays for the two kept row selects and carries the other fourteen nor2_4 b inputs
     assert found["wqb"] == pytest.approx(14 * 8.687, rel=1e-3)
     assert "wq" not in found
-    # each address line feeds eight row selects, seven of them left out, on pins that differ by row
-    assert 7 * 2.29 < found["a0"] < 7 * 2.40 and 7 * 2.29 < found["ab3"] < 7 * 2.40
+    # each address line feeds eight nand4_2 row selects, seven of them left out, on pins that differ by row
+    assert 7 * 4.29 < found["a0"] < 7 * 4.44 and 7 * 4.29 < found["ab3"] < 7 * 4.44
     assert not any(net.startswith(("row", "rw")) for net in found)
     assert set(found) == {"go", "wqb"} | {f"a{bit}" for bit in range(4)} | {f"ab{bit}" for bit in range(4)}
     assert len([line for line in lines if line.startswith("rslice_")]) == 28
