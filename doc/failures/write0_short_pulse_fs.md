@@ -32,3 +32,15 @@ pull-up is strong against the bitline under mismatch is left unwritten.
 Not fixed, since the timing block and the cells are outside the bench. The write pulse at fs must cover the slowest
 cell's write of 0 with mismatch (a longer replica delay or a weaker replica pull-up), and a trimmed_write run of 16
 samples at fs will show how often it falls short.
+
+## Attempts
+
+1. wflip taken from the regenerated node of the replica written with 0 (zrqb through an inverter with a
+   narrow nfet, so it waits until zrqb is well past half VDD) in place of its written node zrq. In
+   periph_timing (schematic, `signoff sim` on a scratch configuration) no write pulse then ended by itself at
+   fs (the replica's flip was booked at the whole period, write margin -14.9 us) nor at slow (replica flip at
+   20.3 us, write margin -3.1 us), because zrqb rises only to the drooped virVDD of the replica's narrow
+   header, below that inverter's threshold. Reverted. On the final timing block (replicas sensed on the written
+   nodes) the trim bench at fs (4 samples, schematic, `signoff sim`) wrote on samples 1, 3 and 4, and sample
+   2 found no code (trim_code 7). The draws differ from the runs above, since the decoder's devices changed
+   ahead of the blocks in the netlist.
