@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from settle import DataError, crossings, read_table  # noqa: E402
+from settle import DataError, crossings, in_run_folder, read_table  # noqa: E402
 
 # label, row, write, data; one access per clock cycle, in the order of the deck
 ACCESSES = [("read1_pd0", 0, False, 1), ("read0_pd0", 5, False, 0), ("write1", 10, True, 1),
@@ -137,11 +137,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     args = parser.parse_args(argv)
-    path = args.table
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        time, signals = read_table(path)
+        time, signals = read_table(in_run_folder(args.table))
         figures = cycle_figures(time, signals, ACCESSES)
     except DataError as error:
         print(f"cycle: {error}", file=sys.stderr)

@@ -89,6 +89,13 @@ def settle_times(time, values, edges, vdd, band, skip, cutoffs=()):
     return results
 
 
+def in_run_folder(path):
+    """A relative path taken in $SIGNOFF_DIR when that is set."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
@@ -98,11 +105,8 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=1, help="edges left out at the start")
     args = parser.parse_args(argv)
 
-    path = args.table
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        time, signals = read_table(path)
+        time, signals = read_table(in_run_folder(args.table))
         if args.clock not in signals:
             raise DataError(f"no clock column {args.clock}")
         clock = signals.pop(args.clock)
