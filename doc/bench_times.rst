@@ -131,3 +131,78 @@ setting has not been through a whole sign-off run yet.
 Single runs of ``signoff sim`` on the same netlists (schematic) took: function at slow 13 to 20 min,
 standby 3 min at each corner, hold_ratio 2 min, the trim slice at tt without mismatch 2.3 min, trim_timing
 at slow and sf 6 min each, and the wellbias bench under 10 s at each corner.
+
+Stored end-state cycle
+----------------------
+
+The macro with the stored end of access, the one-run trim slice on the gear method and the clamped start
+of the whole-macro benches went through a sign-off run on a clean clone (commit 64dc895, ``.ci/run``, eight
+jobs, three whole-macro slots, this machine with 8 cores). The times are ngspice's elapsed time where its
+log gives one (the whole-macro benches), and otherwise the time from a run folder's deck to its log. The
+well bias runs write their deck and log within one second, so their share is taken as nil.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - Time of one run
+     - Sum (core-minutes)
+   * - function
+     - tt, slow, fast, sf, fs
+     - 1 each
+     - 26.2, 18.9, 20.4, 28.2 and 34.9 min (fs includes its wait for a slot)
+     - 128.6
+   * - read_access
+     - slow, sf
+     - 1 each
+     - 4.6 min at slow; at sf still in its operating point after 20 min
+     - over 24.6
+   * - average_current
+     - tt
+     - 1
+     - 18.5 min
+     - 18.5
+   * - standby
+     - tt, slow, fast, sf, fs
+     - 1 each
+     - 1.4, 1.2, 0.6, 2.1 and 0.8 min
+     - 6.1
+   * - retention, 0.4 V
+     - tt
+     - 1
+     - 1.7 min
+     - 1.7
+   * - hold_ratio
+     - tt
+     - 1
+     - 0.6 min
+     - 0.6
+   * - hold_snm
+     - every corner
+     - 30 each
+     - 0.13 to 0.17 min on average, 0.22 min at most
+     - 22.2
+   * - trim
+     - tt (with the nominal run), slow, fast, sf, fs
+     - 17, 16, 16, 16, 16
+     - 0.81, 0.65, 0.77, 1.26 and 1.04 min on average, 2.6 min at most
+     - 73.2
+   * - trim, 0.5 V
+     - tt
+     - 16
+     - 0.91 min on average
+     - 14.5
+   * - trim_timing
+     - slow, sf
+     - 1 each
+     - 4.0 and 5.5 min
+     - 9.5
+
+The macro's configuration sums to at least 283 core-minutes, against 368 for the run of commit 4976efb. The trim
+samples fell from about half of that run to 88 core-minutes, because the search and its verification are
+one run a sample and the slice's operating point converges at once. The whole-macro benches now solve a
+clamped operating point of 4 to 6 minutes before their transients. The sum is still over the 240
+core-minutes that a machine of 2 cores needs (``two_cores`` in signoff/pending). The column's own
+configuration is not counted here.

@@ -31,8 +31,9 @@ Review of the plan
      - critical
      - The pulse is ended by a replica bitline charged by replica cells, and a write also waits for a replica
        wordline. The falling clk edge is a backstop.
-     - Rows function (every corner), read_access (slow) and trimmed_write (every corner, with mismatch). The
-       printed pulse margin is not yet in the benches and stands in signoff/pending.
+     - Rows function (every corner), read_access (slow) and trimmed_write (every corner, with mismatch).
+       function and read_access print the read margin (``read_margin_us``), and ``benches/periph_timing.sp``
+       prints the write and read margins at every corner.
    * - 3
      - A read through rising kit-cell stages takes 6 to 25 us at slow.
      - critical

@@ -22,33 +22,33 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 ## Results
 
-The figures below are schematic figures of the revised macro (forward-biased wells, NAND-built search
-registers, the narrow pair for writes alone, write replicas). Rows marked CI come from the sign-off run of
-commit de92bae on a clean clone, which was stopped after 60 minutes, when the whole-macro runs of the
-function and read_access rows, every hold_snm sample and 29 of the 97 trim runs had ended. The other rows
-come from single `signoff sim` runs on the same netlists, named in `signoff/pending` and `doc/failures/`.
-No whole-macro bench has run on the extracted column yet (`layout_in_macro` in `signoff/pending`).
+The figures below are schematic figures of the macro on the stored end-state cycle. Rows marked CI come from
+the sign-off run of commit 64dc895 on a clean clone (`.ci/run`, eight jobs), which ran every bench of the
+macro's configuration. No whole-macro bench has run on the extracted column yet (`layout_in_macro` in
+`signoff/pending`), so read_access, standby_current, hold_current_ratio and average_current are still
+judged on the schematic column with estimated wire loads.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| function_tt | 0 errors at tt | 0 errors, trim_code 1, worst margin 300 mV | CI | met |
-| function | 0 errors, every corner | 0 at tt, fast and fs; 73 at slow and 40 at sf | CI | not met |
-| read_access | at most 5 us, slow | no dout bit crossed within the read window, 30.52 us, a lower bound | single run | not met |
-| read_access_sf (project row) | at most 5 us, sf | no dout bit crossed within the read window, 30.52 us, a lower bound | single run | not met |
-| hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | 115.1 mV at tt, 108.5 at slow, 118.9 at fast, 121.5 at sf, 55.0 at fs | CI | met |
-| trimmed_write | 1 on every sample | 12 of 16 samples write at tt; at slow 7 of 8 samples found no code | CI | not met |
-| default_write | 1 at tt | 1, worst margin 300 mV, code 1 | single run | met |
-| standby_current | at most 3 uA, fast | 0.459 uA | single run | met |
-| hold_droop_vdd | 50 to 120 mV | 84.1 to 89.2 at tt, 92.4 to 97.4 at slow, 99.6 to 105.4 at fast, 102.0 to 109.4 at sf, 96.2 to 101.8 at fs | single runs | met |
-| hold_droop_gnd | 50 to 120 mV | 96.9 to 97.3 at tt, 93.0 to 101.6 at slow, 75.7 to 76.9 at fast, 64.6 to 91.4 at sf, 53.6 to 54.8 at fs | single runs | met |
-| hold_current_ratio | at least 1.5, tt | 5.46 | single run | met |
-| average_current | at most 1 uA, tt | 0.094 uA | single run | met |
-| trim_settle | at most 15.25 us, slow | 11.78 us | single run, before the last well bias | met |
-| trim_settle_sf (project row) | at most 30.5 us, sf | 13.13 us | single run, before the last well bias | met |
-| wellbias rows (project rows) | see `signoff/haisram6.toml` | bias 278.7 mV at slow, 325.7 at sf, 241.3 at tt, 64.3 at fs, 150.3 at fast; settling at most 290 us; 19.9 nA at tt, 76.2 nA at fast | single runs | met |
-| column_hold_droop (column configuration) | 50 to 120 mV, extracted | 68.0 to 108.7 mV over both rails and five corners | `signoff run signoff/haisram6_column.toml`, SIGNOFF PASS | met |
+| function_tt | 0 errors at tt | 0 errors, trim_code 1 | CI | met |
+| function | 0 errors, every corner | 0 errors at tt, slow, fast, sf and fs, trim_code 1 at each | CI | met |
+| function_cycle (project row) | at most 21 us, slow and sf | 20.35 us at slow, 20.65 us at sf (2.03 at tt, 0.18 at fast, 1.49 at fs) | CI | met |
+| read_access | at most 5 us, slow, extracted | 4.90 us on the schematic, read margin 13.7 us | CI | met on the schematic |
+| read_access_sf (project row) | at most 5 us, sf | no figure yet: the deck was still in its operating point after 20 minutes (4.49 us on the first cut of the cycle, single run) | CI | pending |
+| hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | about 115 at tt, 109 at slow, 119 at fast, 122 at sf and 55 at fs (mV) | CI | met |
+| trimmed_write | 1 on every sample | samples that write: 16 of 16 at slow, 15 at tt, 14 at fast, 10 at sf, 10 at fs | CI | not met |
+| default_write | 1 at tt | 1, margin 300 mV | CI | met |
+| standby_current | at most 3 uA, fast | 0.522 uA | CI | met |
+| hold_droop_vdd | 50 to 120 mV | 84.1 to 89.2 at tt, 92.2 to 97.3 at slow, 99.9 to 105.7 at fast, 102.7 to 109.7 at sf, 96.2 to 101.7 at fs | CI | met |
+| hold_droop_gnd | 50 to 120 mV | 96.7 to 97.1 at tt, 92.8 to 101.4 at slow, 75.4 to 76.6 at fast, 64.3 to 91.2 at sf, 53.4 to 54.6 at fs | CI | met |
+| hold_current_ratio | at least 1.5, tt | 5.46 | CI | met |
+| average_current | at most 1 uA, tt | 0.102 uA | CI | met |
+| trim_settle | at most 15.25 us, slow | 10.2 us | CI | met |
+| trim_settle_sf (project row) | at most 30.5 us, sf | 8.09 us | CI | met |
+| wellbias rows (project rows and wellbias_startup) | see `signoff/haisram6.toml` and the limits | bias 278.7 mV at slow, 325.7 at sf, 241.3 at tt, 64.3 at fs, 150.3 at fast; settling at most 290 us; 19.9 nA at tt, 76.2 nA at fast | CI | met |
+| column_hold_droop (column configuration) | 50 to 120 mV, extracted | 68.0 to 108.7 mV over both rails and five corners | an earlier `signoff run signoff/haisram6_column.toml` | met |
 | model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | | not built |
-| hold_retention_0v4, trimmed_write_0v5 | stretch | not reached by the stopped run | | not run |
+| hold_retention_0v4, trimmed_write_0v5 | stretch | retention 0 errors at 0.4 V; at 0.5 V all 16 samples at tt write with code 1 | CI | met (stretch) |
 
 The hold droops and the standby current come from a transient in which the rails droop from the supply
 for 0.5 s, with the figures taken over the last 50 ms once no rail moves 1 mV/ms or more
