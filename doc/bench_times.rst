@@ -157,7 +157,7 @@ well bias runs write their deck and log within one second, so their share is tak
    * - read_access
      - slow, sf
      - 1 each
-     - 4.6 min at slow; at sf still in its operating point after 20 min
+     - 4.6 min at slow; at sf still in its operating point after 15 min
      - over 24.6
    * - average_current
      - tt
