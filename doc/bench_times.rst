@@ -152,13 +152,13 @@ well bias runs write their deck and log within one second, so their share is tak
    * - function
      - tt, slow, fast, sf, fs
      - 1 each
-     - 26.2, 18.9, 20.4, 28.2 and 34.9 min (fs includes its wait for a slot)
-     - 128.6
+     - 26.2, 18.9, 20.4, 28.2 and 39.6 min
+     - 133.3
    * - read_access
      - slow, sf
      - 1 each
-     - 4.6 min at slow; at sf still in its operating point after 15 min
-     - over 24.6
+     - 4.6 and 22.8 min (sf spent most of it in dynamic gmin stepping of its operating point)
+     - 27.4
    * - average_current
      - tt
      - 1
@@ -200,9 +200,12 @@ well bias runs write their deck and log within one second, so their share is tak
      - 4.0 and 5.5 min
      - 9.5
 
-The macro's configuration sums to at least 283 core-minutes, against 368 for the run of commit 4976efb. The trim
+The macro's configuration sums to about 307 core-minutes, and the whole ``.ci/run`` took 74 minutes
+of wall-clock time (it stopped after the macro's configuration, as below),, against 368 for the run of commit 4976efb. The trim
 samples fell from about half of that run to 88 core-minutes, because the search and its verification are
 one run a sample and the slice's operating point converges at once. The whole-macro benches now solve a
 clamped operating point of 4 to 6 minutes before their transients. The sum is still over the 240
-core-minutes that a machine of 2 cores needs (``two_cores`` in signoff/pending). The column's own
-configuration is not counted here.
+core-minutes that a machine of 2 cores needs (``two_cores`` in signoff/pending). The run ended with SIGNOFF FAIL
+for four rows of signoff/pending under which nothing failed (function, read_access, read_access_sf and
+function_cycle), which were removed afterwards, so the column's own configuration did not run in it and
+is not counted here.

@@ -24,7 +24,8 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 The figures below are schematic figures of the macro on the stored end-state cycle. Rows marked CI come from
 the sign-off run of commit 64dc895 on a clean clone (`.ci/run`, eight jobs), which ran every bench of the
-macro's configuration. No whole-macro bench has run on the extracted column yet (`layout_in_macro` in
+macro's configuration and ended with SIGNOFF FAIL only for four rows of `signoff/pending` that its
+figures had met, since removed. No whole-macro bench has run on the extracted column yet (`layout_in_macro` in
 `signoff/pending`), so read_access, standby_current, hold_current_ratio and average_current are still
 judged on the schematic column with estimated wire loads.
 
@@ -34,7 +35,7 @@ judged on the schematic column with estimated wire loads.
 | function | 0 errors, every corner | 0 errors at tt, slow, fast, sf and fs, trim_code 1 at each | CI | met |
 | function_cycle (project row) | at most 21 us, slow and sf | 20.35 us at slow, 20.65 us at sf (2.03 at tt, 0.18 at fast, 1.49 at fs) | CI | met |
 | read_access | at most 5 us, slow, extracted | 4.90 us on the schematic, read margin 13.7 us | CI | met on the schematic |
-| read_access_sf (project row) | at most 5 us, sf | no figure yet: the deck was still in its operating point after 15 minutes (4.49 us on the first cut of the cycle, single run) | CI | pending |
+| read_access_sf (project row) | at most 5 us, sf | 3.80 us, read margin 12.9 us | CI | met |
 | hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | about 115 at tt, 109 at slow, 119 at fast, 122 at sf and 55 at fs (mV) | CI | met |
 | trimmed_write | 1 on every sample | samples that write: 16 of 16 at slow, 15 at tt, 14 at fast, 10 at sf, 10 at fs | CI | not met |
 | default_write | 1 at tt | 1, margin 300 mV | CI | met |

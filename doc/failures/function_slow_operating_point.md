@@ -33,4 +33,5 @@ The whole-macro benches with accesses (function, read_access, average_current) h
 operating point, with every idle node clamped by its `.ic` and vnwp free, because `uic` left the kit models'
 body nodes at 0 V and the wells far from their bias (doc/failures/idle_start_state.md). The clamped operating
 point took 4 to 6 minutes at every corner of the function bench in the clean-clone sign-off run of commit
-64dc895, and the read_access deck at sf was still in dynamic gmin stepping after 15 minutes there.
+64dc895, and most of the 23 minutes of the read_access deck at sf there, which went through dynamic gmin
+stepping.
