@@ -9,9 +9,9 @@ import sys
 
 import numpy
 
+from oplog import OperatingPointError, check as check_log
+
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", re.I)
-# ngspice's own notes when its operating point falls back to a transient one
-FALLBACK = re.compile(r"transient op started|stepping failed", re.I)
 KINDS = ("bit", "not7", "edge", "cross", "window", "read")
 # a listed edge must meet a rising clk crossing within this time
 EDGE_TOLERANCE = 0.5e-6
@@ -120,14 +120,6 @@ def rail_figures(values, vdd, columns, span_ms):
         droops_gnd.append(bottom_end * 1e3)
         slope = max(slope, abs(top_end - top_start) * 1e3 / span_ms, abs(bottom_end - bottom_start) * 1e3 / span_ms)
     return droops_vdd, droops_gnd, slope
-
-
-def transient_fallback(path):
-    """Lines of an ngspice log that show a failed operating point; such a run gives no figure."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no log at {path}")
-    with open(path, errors="replace") as log:
-        return [line.strip() for line in log if FALLBACK.search(line)]
 
 
 def read_raw(path):
@@ -299,10 +291,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        fallback = transient_fallback(args.log)
-        if fallback:
-            raise MeasureError(f"the operating point fell back to a transient one ({fallback[-1]})")
-    except MeasureError as error:
+        check_log(args.log)
+    except OperatingPointError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     failed = False

@@ -7,7 +7,7 @@ import sys
 
 # ngspice falls back to a transient operating point once gmin and source stepping have failed, and says so
 # only in these notes, so the bench itself must refuse the result
-FALLBACK = re.compile(r"transient op started|source stepping failed|gmin stepping failed", re.I)
+FALLBACK = re.compile(r"transient op started|stepping failed", re.I)
 
 
 class OperatingPointError(Exception):
