@@ -35,7 +35,9 @@ xdn1 dnmid sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * its feedback is on while kon, which the timing block raises before rde falls and lowers before rde rises,
 * so the keeper already holds dout when the driver lets go
 xkp keep dout vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn keep dout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l 0.5, since at l 0.15 keep fell only to 0.5 V within 0.7 us of dout at VDD in a mismatch sample at fs,
+* and the keeper then pulled the read 1 back to 0 when rde fell
+xkn keep dout vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfp1 fpmid keep vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp2 dout konb fpmid vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * l 0.5, since at l 0.15 the stack lost a held 0 to the off driver's leakage at fs, 70 C

@@ -182,15 +182,17 @@ xnzr zrqb pdis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpzr zrq pdisb vdd vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica write done
-* wflip = wrq and not zrq, taken from the written nodes
-* the nodes that regenerate lag by 3 us at slow and 5 us at sf, where wrqb only falls to the raised wvgnd,
-* and a nor on them ended the write of 1 at sf on the falling clk edge
-xnwrqn wrqn wrq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpwrqn wrqn wrq vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf1 wflip wrqn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnwf2 wflip zrq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpwf1 wfa wrqn vdd vnwp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpwf2 wflip zrq wfa vnwp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wflip = not wrqb and zrqb, taken from the nodes that regenerate, so that a replica counts as written only
+* once its own latch has turned; on the written nodes the pulse ended while a slow mismatch cell was still
+* short of its trip point, and at fs before the replica itself had flipped
+* zrqb rises only to the drooped zvvdd, so its inverter has a wide nfet and trips low
+xnzrn zrqn zrqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpzrn zrqn zrqb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wrqb falls only to the raised wvgnd, so the nor trips on it high, with a long nfet
+xnwf1 wflip zrqn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnwf2 wflip wrqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpwf1 wfa zrqn vdd vnwp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpwf2 wflip wrqb wfa vnwp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sizing: at ss, 0 C and 0.55 V the biased pfet conducts about 50 nA/um and the nfet 14 nA/um, so the
 * control is built from nor gates with wide nfets, and every falling edge that starts the pulse has one nfet
