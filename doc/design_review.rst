@@ -245,7 +245,8 @@ findings and the fixes that the design carries are below.
      - major
      - Writes end on two write replicas, copies of a column with their own rails and the same ftb, one reset
        to 0 and written with 1 and one reset to 1 and written with 0, once both have flipped and wl is up. pd
-       sets the read pulse alone.
+       sets the read pulse alone. A replica counts as flipped on the node that regenerates, not the written
+       node, so the pulse also covers a slow mismatch cell (doc/failures/write_pulse_mismatch_cell.md).
      - ``benches/periph_timing.sp`` prints the written cell's flip, the replica's flip and the margin; rows
        function and trimmed_write at every corner.
    * - 25
@@ -395,5 +396,7 @@ order in which they were raised.
      - At fs, 70 C the read pulse ended 0.15 us after dout reached VDD, before the keeper's inverter had
        flipped, and the keeper pulled the read 1 back to 0 (14 of 32 trim samples at fast and fs failed).
      - critical
-     - As item 42, and rde falls only once dout and the keeper have settled.
+     - As item 42, and rde falls only once dout and the keeper have settled. The keeper's inverter has a
+       long nmos, since at l 0.15 a mismatch sample at fs left keep at 0.5 V for 0.7 us after dout reached VDD
+       (doc/failures/dout_keeper_inverter_fs.md).
      - Row trimmed_write at fast and fs; ``read_margin_us`` at every corner.
