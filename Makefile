@@ -40,7 +40,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists benches
-	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+# every configuration prints its verdict, and the target fails after the last if any failed
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build
