@@ -29,7 +29,8 @@ xfdio fgate hld vgnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * vgnd hold diode
 * in the narrow footer's well on vgnd
 * w 120 for the pull-up leakage that leads at 25 C and 70 C, since at w 70 the extracted vgnd rose 122 mV at tt
-xfhold vss hldb vgnd vgnd sky130_fd_pr__pfet_01v8 w=120 l=0.18 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* five fingers of 24, as drawn, because the kit's binned models stop at 100 um a finger
+xfhold vss hldb vgnd vgnd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * vgnd hold load
 * an off nmos at the cells' l 0.5, so it tracks their pull-downs over the corners

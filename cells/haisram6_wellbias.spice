@@ -3,7 +3,8 @@
 * its current at a given bias grows more than a thousand times from slow to fs, so it sets vnwp against the nearly constant sink
 * l 0.18 because at l 0.15 it grows faster still and leaves fs under 50 mV of bias
 * w 250 makes it, not the wells' junctions, carry most of the sink current at 0 C, so vnwp under one column sits about 10 mV from its level under the macro
-xup vnwp vnwp vdd vnwp sky130_fd_pr__pfet_01v8 w=250 l=0.18 ad=72.5 as=72.5 pd=500.58 ps=500.58
+* five fingers of 50, because the kit's binned models stop at 100 um a finger
+xup vnwp vnwp vdd vnwp sky130_fd_pr__pfet_01v8 w=250 l=0.18 nf=5 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
 * sink
 * gate at vdd keeps it near threshold, where its current changes only 2 times from slow to fs

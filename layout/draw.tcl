@@ -1,6 +1,6 @@
 # drawing helpers, all coordinates in um
 
-# instance -> {model w l}, keyed subckt/instance
+# instance -> {model w l nf}, keyed subckt/instance, w the total over the fingers
 proc read_sizes {path} {
     set sizes [dict create]
     set subckt ""
@@ -14,13 +14,15 @@ proc read_sizes {path} {
         } elseif {[string match x* $first] && $subckt ne ""} {
             set w ""
             set l ""
+            set nf 1
             set model ""
             foreach word $words {
                 if {[regexp {^w=(.*)$} $word -> value]} {set w $value}
                 if {[regexp {^l=(.*)$} $word -> value]} {set l $value}
+                if {[regexp {^nf=(.*)$} $word -> value]} {set nf $value}
                 if {[string match sky130_fd_pr__* $word]} {set model $word}
             }
-            if {$model ne ""} {dict set sizes $subckt/$first [list $model $w $l]}
+            if {$model ne ""} {dict set sizes $subckt/$first [list $model $w $l $nf]}
         }
     }
     close $file

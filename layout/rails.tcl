@@ -52,13 +52,14 @@ set m3_lines [dict create]
 set mids [dict create]
 set previous ""
 foreach {name terminals well} $rows {
-    lassign [size_of haisram6_rails/$name] model w l
+    lassign [size_of haisram6_rails/$name] model w l nf
     lassign $terminals drain gate source
     set pitch [expr {$l + 0.30}]
-    set nf 1
-    if {$w > 4.0} {
-        set nf [expr {int(($device_width - 0.29) / $pitch)}]
-    }
+    set most [expr {int(($device_width - 0.29) / $pitch)}]
+
+    # fingers as in the schematic where it gives them, else as many as the row holds
+    if {$nf > $most} {error "$name: $nf fingers do not fit the column's pitch"}
+    if {$nf == 1 && $w > 4.0} {set nf $most}
     set finger [grid [expr {$w / $nf}]]
     set alternate [expr {$nf > 1 && $l < 0.26}]
 
