@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%,$(wildcard signoff/*.toml))
 GENERATED := benches/function.sp benches/read_access.sp benches/average_current.sp benches/standby.sp \
              benches/retention.sp benches/hold_ratio.sp
 
-.PHONY: all netlists benches idle-state function test unit signoff clean
+.PHONY: all netlists benches idle-state function test unit binned signoff clean
 
 all: function
 
@@ -34,10 +34,16 @@ idle-state: netlists
 function: netlists benches
 	$(SIGNOFF) sim signoff/haisram6.toml function --corner tt
 
-test: netlists benches unit trim-logic signoff
+test: netlists benches unit binned trim-logic signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# every cell and the extracted column loaded with the kit's binned models, as a chip testbench includes them
+binned: netlists
+	$(SIGNOFF) extract signoff/haisram6_column.toml haisram6_column
+	$(PYTHON) scripts/binned_models.py cells/*.spice build/haisram6_trim.spice build/extracted/haisram6_column.spice \
+	    --kit-cells build/sky130_fd_sc_hd_junctions.spice --work build/binned
 
 signoff: netlists benches
 	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done

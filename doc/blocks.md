@@ -10,7 +10,9 @@ a block needs in both polarities is given in both, so no block hides an inverter
 
 Kit devices are `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8` and
 `sky130_fd_pr__res_xhigh_po`, with w and l in um and ad, as, pd and ps on every MOSFET. pfet_01v8_lvt is kept out
-of the macro. Kit standard cells
+of the macro. No finger is wider than 100 um, the widest bin of the kit's binned models that a chip testbench may
+include, so the well bias diode and the vgnd hold diode of the rails have five fingers (nf), and `make binned` loads
+every cell with those models. Kit standard cells
 (`sky130_fd_sc_hd__*`) appear only in the decoder, the replica wordline and the synthesised trim search, with
 VPWR on vdd, VPB on vnwp, VGND and VNB on vss. Wire loads are estimates, written as plain capacitors named `cw*`.
 
