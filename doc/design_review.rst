@@ -400,3 +400,9 @@ order in which they were raised.
        long nmos, since at l 0.15 a mismatch sample at fs left keep at 0.5 V for 0.7 us after dout reached VDD
        (doc/failures/dout_keeper_inverter_fs.md).
      - Row trimmed_write at fast and fs; ``read_margin_us`` at every corner.
+   * - 45
+     - A chip testbench that includes the kit's binned library stops at the well bias diode (w 250 um, one
+       finger) and the vgnd hold diode (w 120 um), since no bin is wider than 100 um.
+     - minor
+     - Both devices have five fingers, drawn the same way in the rails (doc/failures/binned_model_width.md).
+     - ``make binned`` (``scripts/binned_models.py``, ``tests/test_binned_models.py``), run by ``make test``.
