@@ -9,8 +9,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from gen_benches import (GMIN, PERIOD, ROWS, SETUP, TIMING_IDLE, TOP_IDLE, WELL_BIAS_START, Stimulus,  # noqa: E402
-                         edge_time, idle_levels)
+from gen_benches import (EDGE, GMIN, PERIOD, ROWS, SETUP, TIMING_IDLE, TOP_IDLE, WELL_BIAS_START,  # noqa: E402
+                         Stimulus, edge_time, idle_levels)
 from measure import MeasureError, count_errors, read_values  # noqa: E402
 from oplog import OperatingPointError, check as check_log  # noqa: E402
 from slots import take_slot  # noqa: E402
@@ -46,6 +46,11 @@ START_PINS = {"hold_en": 0, "we": 0, "din0": 0, "pd0": 0, "pd1": 0, "addr0": 0, 
              "addr3": 0, "ft0": 0, "ft1": 1, "ft2": 0}
 # idle levels that belong to hold, which the slice never enters
 HOLD_NODES = ("xftbias.", "xtiming.pk", "ftb")
+# sample and hold of the search's reads: dout charges its held node through a gated conductance, which
+# loads dout with nothing, and 1 TOhm gives the op a path to ground
+SAMPLE_WIDTH = 100e-9
+HOLD_CONDUCTANCE = "100u"
+HOLD_CAPACITANCE = "1p"
 
 
 def logical_lines(text):
@@ -432,7 +437,7 @@ class Sequence:
 
     def check(self, name, node, time, expect):
         self.measures.append((time, f"meas tran {name} find v({node}) at={time:.9g}"))
-        self.checks.append({"name": name, "kind": "bit", "expect": str(expect), "node": node})
+        self.checks.append({"name": name, "kind": "bit", "expect": str(expect), "node": node, "time": time})
 
     def check_cells(self, tag):
         time = edge_time(self.cycle) - SETUP
@@ -540,9 +545,14 @@ class Plan:
     def stop(self):
         return max(max(time for time, _ in branch.measures) for _, branch in self.verifications) + SETUP
 
+    def finishes(self):
+        """End of the run after a pass at each code, and after the last code without a pass."""
+        ends = [max(time for time, _ in branch.measures) + SETUP / 2 for _, branch in self.verifications]
+        return ends, decisions_of(self.blocks)[-1][0] + SETUP / 2
+
     def pins(self):
         """Each pin as the search's wave until a pass, and the chosen verification's wave from then on."""
-        lines = [f"vsel{code} sel{code} 0 0" for code in range(len(self.verifications))]
+        lines = []
         for pin, points in self.search.stimulus.levels.items():
             waves = [points] + [branch.stimulus.levels[pin] for _, branch in self.verifications]
             if all(wave == points for wave in waves):
@@ -554,44 +564,71 @@ class Plan:
             lines += [f"bs_{pin} s_{pin} 0 v = v(s_{pin}_0) + {terms}", f"rs_{pin} s_{pin} {pin} 1k"]
         return lines
 
+    def decision(self, vdd):
+        """The search's decision in the circuit: each read held from its sample time, a pass per code, the
+        selector of the first pass rising at its decision, and done rising at the end of the run.
+        """
+        half = f"{vdd / 2:.9g}"
+        lines = [".model choice sw vt=0.5 vh=0 ron=1m roff=1T", "vone one 0 1"]
+        for code, (decided, _) in enumerate(decisions_of(self.blocks)):
+            terms = []
+            for check in self.blocks[code][2]:
+                name, when = check["name"], check["time"]
+                lines += [f"vsample_{name} sample_{name} 0 {window(when - SAMPLE_WIDTH, when)}",
+                          f"bheld_{name} 0 held_{name} i = {HOLD_CONDUCTANCE}*v(sample_{name})"
+                          f"*(v({check['node']})-v(held_{name}))",
+                          f"cheld_{name} held_{name} 0 {HOLD_CAPACITANCE}",
+                          f"rheld_{name} held_{name} 0 1T"]
+                terms.append(f"u(v(held_{name})-{half})" if int(check["expect"]) else f"u({half}-v(held_{name}))")
+            earlier = "".join(f"*(1-v(pass{tried}))" for tried in range(code))
+            # the switch keeps the held nodes out of the pins' matrix rows, where a behavioural source's zero
+            # derivatives tied them in and took some 24 Newton iterations per step
+            lines += [f"bpass{code} pass{code} 0 v = {'*'.join(terms)}",
+                      f"vready{code} ready{code} 0 {rising(decided)}",
+                      f"bfirst{code} first{code} 0 v = v(ready{code})*v(pass{code}){earlier}",
+                      f"schosen{code} chosen{code} one first{code} 0 choice",
+                      f"rchosen{code} chosen{code} 0 1Meg",
+                      f"vdecide{code} decide{code} 0 {rising(decided + EDGE)}",
+                      f"bsel{code} sel{code} 0 v = v(decide{code})*v(chosen{code})"]
+        ends, unpassed = self.finishes()
+        lines += [f"vfinish{code} finish{code} 0 {rising(end)}" for code, end in enumerate(ends)]
+        lines.append(f"vfinish_none finish_none 0 {rising(unpassed)}")
+        chosen = " + ".join(f"v(sel{code})*v(finish{code})" for code in range(len(ends)))
+        none = "*".join(f"(1-v(pass{code}))" for code in range(len(ends)))
+        return lines + [f"bdone done 0 v = {chosen} + {none}*v(finish_none)"]
+
     def saves(self):
-        nodes = {"dout", "ftb"}
+        nodes = {"dout", "ftb", "done"} | {f"sel{code}" for code in range(len(self.verifications))}
         for _, branch in self.verifications:
             nodes.update(check["node"] for check in branch.checks)
         return sorted(nodes, key=natural)
 
     def control(self, vdd):
-        """The .control lines: pause after each code, switch to its verification at the first pass, and end
-        the run at that verification's end or after the last code.
+        """The .control lines: one run until done rises, the code whose selector rose, and the measures of
+        the search up to that code and of its verification.
         """
-        threshold = vdd / 2
-        lines = ["set num_threads=1", "let going = 1", "let passed = -1"]
+        codes = range(len(self.verifications))
+        # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
+        lines = ["set num_threads=1", "stop when v(done) > 0.5", f"tran 100n {self.stop():.9g} 0 0.2u"]
+        lines += [f"meas tran chose{code} max v(sel{code})" for code in codes]
+        lines.append("let passed = -1")
+        for code in codes:
+            lines += [f"if chose{code} gt 0.5", f"let passed = {code}", "end"]
+        lines += ['echo "search_passed = $&passed"', "let reach = passed", "if passed lt 0",
+                  f"let reach = {codes[-1]}", "end"]
         waiting = sorted(self.search.measures)
-        decisions = decisions_of(self.blocks)
-        for code, (time, checks) in enumerate(decisions):
-            pause = f"stop when time > {time:.9g}"
-            if code == 0:
-                # a step of 1 us can jump across the end of a write pulse and swap every cell of the column
-                lines += [pause, f"tran 100n {self.stop():.9g} 0 0.2u"]
-            else:
-                lines += ["if going", "delete all", pause, "resume", "end"]
-            lines += ["if going"] + [line for when, line in waiting if when <= time]
+        for code, (time, _) in enumerate(decisions_of(self.blocks)):
+            lines += [f"if reach ge {code}"] + [line for when, line in waiting if when <= time] + ["end"]
             waiting = [(when, line) for when, line in waiting if when > time]
-            passed = " and ".join(f"({name} {'gt' if expect else 'lt'} {threshold:.9g})" for name, expect in checks)
-            lines += [f"if {passed}", "let going = 0", f"let passed = {code}", f"alter vsel{code} dc = 1", "end",
-                      "end"]
-        lines += ['echo "search_passed = $&passed"']
         for code, (_, branch) in enumerate(self.verifications):
-            last = max(time for time, _ in branch.measures)
-            lines += [f"if passed eq {code}", "delete all", f"stop when time > {last + SETUP / 2:.9g}", "resume"]
-            lines += [line for _, line in sorted(branch.measures)] + ["end"]
+            lines += [f"if passed eq {code}"] + [line for _, line in sorted(branch.measures)] + ["end"]
         return lines
 
     def deck(self, circuit, vdd):
         lines = ["haisram6 trim: column slice with the drivers of its accessed rows, i/o, timing and footer bias",
                  f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                  f".include {os.path.join(ROOT, 'cells', 'haisram6_column.spice')}", ""]
-        lines += circuit.lines() + self.pins()
+        lines += circuit.lines() + self.pins() + self.decision(vdd)
         lines += rest_state(circuit, idle_levels(), initial_data(), vdd)
         # the default gmin across every junction on vnwp outweighs the well bias at 0 C
         lines.append(f".option gmin={GMIN:g}")
@@ -600,6 +637,15 @@ class Plan:
         lines += [f".save {' '.join('v(' + node + ')' for node in self.saves())}", ".control"]
         lines += self.control(vdd) + [".endc", ".end", ""]
         return "\n".join(lines)
+
+
+def window(start, stop):
+    """A 0 to 1 gate that is fully open from start to stop, with 5 ns edges inside."""
+    return f"pwl(0 0 {start - EDGE:.9g} 0 {start:.9g} 1 {stop - EDGE:.9g} 1 {stop:.9g} 0)"
+
+
+def rising(time):
+    return f"pwl(0 0 {time:.9g} 0 {time + EDGE:.9g} 1)"
 
 
 def search_accesses_until(accesses, code):

@@ -1,7 +1,9 @@
 import os
+import re
 import subprocess
 import sys
 
+import numpy
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -173,23 +175,159 @@ def branch_time(branch, cycle):
     return trim.edge_time(cycle - 1) + trim.SETUP + 1e-6
 
 
-def test_the_run_pauses_after_every_code_and_switches_at_the_first_pass():
+def test_the_run_is_one_transient_that_ends_when_done_rises():
+    plan = trim.Plan([0], untrimmed=False)
+    control = plan.control(0.6)
+    assert "resume" not in control
+    assert [line for line in control if line.startswith("stop ")] == ["stop when v(done) > 0.5"]
+    assert [line for line in control if line.startswith("tran ")] == [f"tran 100n {plan.stop():.9g} 0 0.2u"]
+    assert control.index("stop when v(done) > 0.5") < control.index(f"tran 100n {plan.stop():.9g} 0 0.2u")
+    run = control.index(f"tran 100n {plan.stop():.9g} 0 0.2u")
+    assert all(index > run for index, line in enumerate(control) if line.startswith("meas "))
+    # the code is taken from the selector that rose, the lowest of two only if it came last
+    for code in range(6):
+        chose = control.index(f"meas tran chose{code} max v(sel{code})")
+        assert control[control.index(f"if chose{code} gt 0.5") + 1] == f"let passed = {code}"
+        assert chose < control.index('echo "search_passed = $&passed"')
+    assert control.index("if chose1 gt 0.5") < control.index("if chose4 gt 0.5")
+
+
+def test_a_code_is_measured_only_up_to_the_chosen_one():
     plan = trim.Plan([0], untrimmed=False)
     control = plan.control(0.6)
     zero, one = plan.blocks[0][2]
-    assert f"if ({zero['name']} lt 0.3) and ({one['name']} gt 0.3)" in control
-    assert sum(line.startswith("stop when time") for line in control) == 6 + 6
-    assert sum(line == "resume" for line in control) == 5 + 6
-    for code in range(6):
-        assert control.index(f"alter vsel{code} dc = 1") > control.index(f"let passed = {code}")
-        assert f"if passed eq {code}" in control
-    # a code's reads are measured before its decision, and the next code's only after a resume
-    first_decision = control.index(f"if ({zero['name']} lt 0.3) and ({one['name']} gt 0.3)")
-    later = plan.blocks[1][2][0]["name"]
+    later = plan.blocks[3][2][1]["name"]
     measured = next(index for index, line in enumerate(control) if line.startswith(f"meas tran {later} "))
-    assert control.index(f"meas tran {one['name']} find v(dout) at=" + control[first_decision - 1].split("at=")[1]) \
-        < first_decision < control.index("resume") < measured
-    assert control.index('echo "search_passed = $&passed"') < control.index("if passed eq 0")
+    assert [line for line in control[:measured] if line.startswith("if reach")][-1] == "if reach ge 3"
+    first = next(index for index, line in enumerate(control) if line.startswith(f"meas tran {one['name']} "))
+    assert control.index("if reach ge 0") < first < control.index("if reach ge 1")
+    assert control.index("let reach = 5") < control.index("if reach ge 0")
+    for code in range(6):
+        start = control.index(f"if passed eq {code}")
+        assert control[start + 1].startswith("meas tran v")
+        assert start > control.index("if reach ge 5")
+
+
+# the decision in the circuit
+
+def circuit_values(lines, reads, time):
+    """Every node of the decision lines at a time, with each held node at its read's made-up value."""
+    waves, expressions, switches = {}, {}, {}
+    threshold = float(re.search(r"^\.model choice sw vt=(\S+) ", "\n".join(lines), re.M).group(1))
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("v") and "pwl(" in line:
+            numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            waves[words[1]] = list(zip(numbers[::2], numbers[1::2]))
+        elif words[0].startswith("v"):
+            waves[words[1]] = [(0.0, float(words[3]))]
+        elif words[0].startswith("b") and " v = " in line:
+            expressions[words[1]] = line.split(" v = ", 1)[1]
+        elif words[0].startswith("s"):
+            switches[words[1]] = (words[2], words[3])
+
+    def value(node):
+        if node in waves:
+            return float(numpy.interp(time, *zip(*waves[node])))
+        if node in switches:
+            closed = value(switches[node][1]) > threshold
+            return value(switches[node][0]) if closed else 0.0
+        if node.startswith("held_"):
+            return reads[node[len("held_"):]]
+        expression = re.sub(r"v\((\w+)\)", r'value("\1")', expressions[node])
+        return eval(expression, {"value": value, "u": lambda level: float(level > 0)})
+    return value
+
+
+def decided(plan, reads, vdd=0.6):
+    """The selectors just after each decision, and done as a function of time."""
+    lines = plan.decision(vdd)
+    times = [time for time, _ in trim.decisions_of(plan.blocks)]
+    selectors = [circuit_values(lines, reads, time + 20e-9)(f"sel{code}") for code, time in enumerate(times)]
+    return selectors, lambda time: circuit_values(lines, reads, time)("done")
+
+
+def ends_at(plan, done, end):
+    """Whether done stays low at every decision and end before this one, and rises 10 ns after it."""
+    ends, unpassed = plan.finishes()
+    earlier = [time for time in ends + [unpassed] + [time for time, _ in trim.decisions_of(plan.blocks)]
+               if time < end - 1e-9]
+    return all(done(time + 10e-9) == 0 for time in earlier) and done(end - 10e-9) == 0 and done(end + 10e-9) == 1
+
+
+def made_up_reads(plan, passing, vdd=0.6):
+    reads = {}
+    for code, (_, _, checks) in enumerate(plan.blocks):
+        for check in checks:
+            right = code in passing
+            reads[check["name"]] = (int(check["expect"]) if right else 1 - int(check["expect"])) * (vdd - 0.1) + 0.05
+    return reads
+
+
+def test_a_pass_at_code_zero_selects_its_verification_and_ends_it():
+    plan = trim.Plan([0], untrimmed=False)
+    selectors, done = decided(plan, made_up_reads(plan, {0, 2}))
+    assert selectors == [1, 0, 0, 0, 0, 0]
+    assert ends_at(plan, done, plan.finishes()[0][0])
+
+
+def test_the_first_of_two_passes_wins_in_both_orders():
+    plan = trim.Plan([0], untrimmed=False)
+    ends, _ = plan.finishes()
+    selectors, done = decided(plan, made_up_reads(plan, {1, 3}))
+    assert selectors == [0, 1, 0, 0, 0, 0]
+    assert ends_at(plan, done, ends[1])
+    selectors, done = decided(plan, made_up_reads(plan, {3, 4}))
+    assert selectors == [0, 0, 0, 1, 0, 0]
+    assert ends_at(plan, done, ends[3])
+    assert not ends_at(plan, done, ends[4])
+
+
+def test_a_code_passes_only_with_both_reads_right():
+    plan = trim.Plan([0], untrimmed=False)
+    reads = made_up_reads(plan, {2})
+    for check in plan.blocks[2][2]:
+        wrong = dict(reads)
+        wrong[check["name"]] = 0.6 - wrong[check["name"]]
+        selectors, _ = decided(plan, wrong)
+        assert selectors == [0] * 6
+    # a read within a few millivolts of half the supply is decided by which side it is on
+    reads[plan.blocks[2][2][1]["name"]] = 0.302
+    assert decided(plan, reads)[0] == [0, 0, 1, 0, 0, 0]
+    reads[plan.blocks[2][2][1]["name"]] = 0.298
+    assert decided(plan, reads)[0] == [0] * 6
+
+
+def test_no_pass_ends_the_run_after_the_last_code():
+    plan = trim.Plan([0], untrimmed=False)
+    selectors, done = decided(plan, made_up_reads(plan, set()))
+    assert selectors == [0] * 6
+    ends, unpassed = plan.finishes()
+    assert ends_at(plan, done, unpassed)
+    assert unpassed == pytest.approx(trim.decisions_of(plan.blocks)[-1][0] + trim.SETUP / 2)
+    assert ends[0] == pytest.approx(max(time for time, _ in plan.verifications[0][1].measures) + trim.SETUP / 2)
+    assert ends == sorted(ends) and ends[0] < unpassed
+
+
+def test_each_read_is_held_from_its_own_measure_time():
+    plan = trim.Plan([0], untrimmed=False)
+    lines = plan.decision(0.6)
+    for _, _, checks in plan.blocks:
+        for check in checks:
+            gate = f"sample_{check['name']}"
+            at = check["time"]
+            assert circuit_values(lines, {}, at - 50e-9)(gate) == 1
+            assert circuit_values(lines, {}, at - 150e-9)(gate) == 0
+            assert circuit_values(lines, {}, at + 1e-9)(gate) == 0
+            assert f"bheld_{check['name']} 0 held_{check['name']} i = 100u*v({gate})" \
+                   f"*(v(dout)-v(held_{check['name']}))" in lines
+    # the decision reads dout and drives none of the slice's nodes
+    assert not [line for line in lines if "dout" in line.split()[1:3]]
+    decision = trim.decisions_of(plan.blocks)[1][0]
+    reads = made_up_reads(plan, {1})
+    assert circuit_values(lines, reads, decision - 1e-9)("sel1") == 0
+    assert circuit_values(lines, reads, decision + 7.5e-9)("sel1") == pytest.approx(0.5, abs=1e-3)
+    assert circuit_values(lines, reads, decision + 10e-9)("sel1") == 1
 
 
 def test_the_deck_is_one_gear_run_from_a_clamped_rest_state(monkeypatch):
@@ -205,7 +343,12 @@ def test_the_deck_is_one_gear_run_from_a_clamped_rest_state(monkeypatch):
     assert ".nodeset v(vnwp)=0.31" in deck and sum(line.startswith(".nodeset") for line in deck) == 1
     saved = next(line for line in deck if line.startswith(".save")).split()
     assert "v(dout)" in saved and "v(ftb)" in saved and "v(xcol.xcell15.q)" in saved
-    assert len(saved) == 1 + 2 + 16
+    assert len(saved) == 1 + 2 + 16 + 1 + 6
+    assert "v(done)" in saved and "v(sel0)" in saved and "v(sel5)" in saved
+    assert not [line for line in deck if line.startswith("vsel")]
+    assert "bfirst2 first2 0 v = v(ready2)*v(pass2)*(1-v(pass0))*(1-v(pass1))" in deck
+    assert "schosen2 chosen2 one first2 0 choice" in deck and "bsel2 sel2 0 v = v(decide2)*v(chosen2)" in deck
+    assert sum(line.startswith("bheld_") for line in deck) == 12
     assert "bs_we s_we 0 v = v(s_we_0) + v(sel0)*(v(s_we_1)-v(s_we_0))" in " ".join(deck)
 
 
