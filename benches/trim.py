@@ -640,7 +640,7 @@ class Plan:
 
 
 def window(start, stop):
-    """A 0 to 1 gate that is fully open from start to stop, with 5 ns edges inside."""
+    """A 0 to 1 gate, fully open at start and shut at stop, with 5 ns edges."""
     return f"pwl(0 0 {start - EDGE:.9g} 0 {start:.9g} 1 {stop - EDGE:.9g} 1 {stop:.9g} 0)"
 
 

@@ -12,17 +12,55 @@ their gate and wire load stays on the wordlines (15 fF each) and on ftb (20 fF).
 Operation
 ---------
 
-One ngspice run carries a whole sample. At nominal tt the verified rows are first written and read with
-the default code, as an untrimmed part does. The search then tries codes 0 to 5 on row 15 in the order of
-the search logic, and the run pauses after the second read of each code. ``.control`` logic compares the
-two reads with half the supply, as the bench does afterwards, and resumes only while a read is wrong. At
-the first pass it alters one of six selector sources, which hands every pin from the search's waveform to
-the waveform of that code's verification, and the run goes on with the rows written and read with the
-found code. The pins of the cycle after a decision are already set when the decision falls, so the
-verification starts one cycle later, and that cycle is the next code's first write (the inverse
-checkerboard to row 15 with code 5), which leaves every cell as it was. Where no code passes, the run ends
-after code 5 and the bench prints the strongest code's figures. The script judges the reads again from
-the log and fails if the run switched after another code than the reads pass.
+One ngspice run carries a whole sample, as one transient from the operating point to its end that is never
+paused and resumed. At nominal tt the verified rows are first written and read with the default code, as
+an untrimmed part does. The search then tries codes 0 to 5 on row 15 in the order of the search logic, and
+the circuit of the deck takes the search's decision. Each of the two reads of a code is held from its
+sample time, the code passes when both held reads are on the right side of half the supply, and the
+selector of the first passing code rises over 5 ns just after that code's second read. The selector hands
+every pin from the search's waveform to the waveform of that code's verification, and the run goes on with
+the rows written and read with the found code. The pins of the cycle after a decision are already set when
+the decision falls, so the verification starts one cycle later, and that cycle is the next code's first
+write (the inverse checkerboard to row 15 with code 5), which leaves every cell as it was.
+
+The run stops where done rises (``stop when v(done) > 0.5``), 0.5 us after the last measure of the chosen
+verification, or 0.5 us after the second read of code 5 where no code passes. The control block then
+takes the code whose selector rose (search_passed), measures the search up to that code and the
+verification after it, and the bench prints the strongest code's figures where no code passed. The script
+judges the reads again from the log and fails if the selector that rose is not the one of the first code
+that the reads pass.
+
+.. list-table:: Decision nodes of code C
+   :header-rows: 1
+
+   * - Node
+     - Element
+     - Value
+   * - held_rN
+     - 1 pF, charged by 100 uS times sample_rN times (dout minus held_rN)
+     - dout of read rN, sampled in the 100 ns that end at its measure time
+   * - passC
+     - behavioural voltage
+     - 1 when both reads of code C are on the right side of half the supply
+   * - firstC
+     - behavioural voltage
+     - passC with no earlier pass, from the second read's sample time (readyC)
+   * - chosenC
+     - switch from 1 V (choice, 1 mOhm and 1 TOhm) onto 1 MOhm, closed by firstC
+     - 1 after the first pass at code C
+   * - selC
+     - behavioural voltage
+     - chosenC rising over 5 ns from 5 ns after the second read (decideC)
+   * - done
+     - behavioural voltage
+     - selC times the end of verification C, or no pass times the end after code 5
+
+The held nodes draw no current from dout and have 1 TOhm to ground, which moves a held read by less than
+1 mV over the run. The switch is placed between the decision and the selectors because a behavioural
+selector computed from the held nodes ties them into the matrix rows of every pin through its zero
+derivatives, and such a deck took some 24 Newton iterations per time step (a fast sample had not ended
+after 8 minutes of CPU). With the switch the first 200 us of fast sample 6 took 2,122 time points and
+44.4 s against 2,050 and 42.0 s for the deck that paused (``/tmp/trimrun/dbg``).
 
 The run starts at rest. The pins begin at the levels of the idle macro of ``benches/idle_state.txt``
 (address 0, write enable and data low, code 2, pd 0), out of hold, and move to the first access 1 us

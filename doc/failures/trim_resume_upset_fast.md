@@ -18,7 +18,15 @@ resume, not from the circuit. At slow sample 3 and fs sample 2 the same resume m
 
 ## Fix
 
-Not fixed yet. The bench must not stop and resume the transient where cells hold data. The search's decision can be
-taken inside the circuit instead (the reads sampled at the decision time by a behavioural latch that drives the
-selectors), so that the run is one uninterrupted transient. Until then a verification error at a hot corner must be
-checked against a run without the pause before it is taken as the design's.
+The bench no longer stops and resumes the transient. The search's decision is taken inside the circuit
+(`Plan.decision` in `benches/trim.py`). Each read of a code is sampled onto a held node at its measure time,
+a behavioural source forms the pass of each code and the first pass, and a switch and a 5 ns ramp hand the
+pins to that code's verification at the decision time, where the alter did before. The run ends where a node
+rises at the end of the chosen verification (`stop when v(done) > 0.5`), with no resume. See
+``doc/trim_bench.rst`` for the nodes.
+
+Fast samples 6 and 2 of the sign-off run `/tmp/s1/trim_fast` were rerun by hand with their header and
+netlist (trim, fast, schematic, `/tmp/trimrun/h_fast6` and `/tmp/trimrun/h_fast2`). Both chose code 0 at
+182.11 us as before and kept every cell. At sample 6, cells 1 and 5 held 649.9 mV at the checks after the
+first write and at the end (0.27 mV in the run that paused), and the sample wrote with 0 errors, 324.71 mV
+of margin and 86.57 mV of ftb (86.43 mV before). Sample 2 wrote with 324.73 mV of margin.
