@@ -60,7 +60,8 @@ The held nodes draw no current from dout and have 1 TOhm to ground, which moves 
 selector computed from the held nodes ties them into the matrix rows of every pin through its zero
 derivatives, and such a deck took some 24 Newton iterations per time step (a fast sample had not ended
 after 8 minutes of CPU). With the switch the first 200 us of fast sample 6 took 2,122 time points and
-44.4 s against 2,050 and 42.0 s for the deck that paused (``/tmp/trimrun/dbg``).
+44.4 s of CPU, against 2,050 and 42.0 s for the earlier deck without the decision nodes, both run to
+200 us without a pause (``/tmp/trimrun/dbg``, ``s200`` and ``old200``).
 
 The run starts at rest. The pins begin at the levels of the idle macro of ``benches/idle_state.txt``
 (address 0, write enable and data low, code 2, pd 0), out of hold, and move to the first access 1 us
@@ -433,7 +434,8 @@ moved from row 15 to row 0, and wl0 never rose (``doc/failures/row_select_late_s
 replicas ended the write of 0 before the cell flipped, at sample 2 on row 0 and at sample 4 on row 15 at every
 code (``doc/failures/write0_short_pulse_fs.md``). Both are the design's. At fast sample 2 the cells were upset
 by ngspice where the run resumed after the decision, and a run without the pause kept them
-(``doc/failures/trim_resume_upset_fast.md``), so that error is the bench's and is not yet mended.
+(``doc/failures/trim_resume_upset_fast.md``), so that error was the bench's. The bench now decides in the
+circuit and never resumes (see the comparison below).
 
 The same runs also ran trimmed_write_0v5 at each corner, which the limits ask for at tt only. At 0.5 V every
 sample of slow and sf found no code (trim_code 7), every sample of fast found code 1 and wrote, and at fs the

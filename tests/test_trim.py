@@ -423,6 +423,19 @@ def test_a_run_that_switched_after_another_code_fails(bench, monkeypatch):
         trim.run([0], untrimmed=True)
 
 
+def test_a_run_without_the_chosen_code_fails(bench, monkeypatch):
+    bench(0)
+    original = trim.simulate
+
+    def unreported(name, text):
+        values = original(name, text)
+        del values["search_passed"]
+        return values
+    monkeypatch.setattr(trim, "simulate", unreported)
+    with pytest.raises(trim.MeasureError):
+        trim.run([0], untrimmed=True)
+
+
 def test_a_fallback_fails_the_bench_and_says_so(bench, monkeypatch, capsys):
     bench(1, error=OperatingPointError("the operating point of trim.log did not converge"))
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
