@@ -103,6 +103,49 @@ puts 474.1 fF on go, 121.6 fF on wqb and 16.1 to 16.7 fF on each address line.
    * - default_ok, default_margin_mv
      - the rows written and read with the default code, at nominal tt only
 
+Checks against the run that paused
+----------------------------------
+
+The decision in the circuit was checked against the bench that paused after each code and resumed, on the
+same seeds (trim, schematic, ``signoff sim signoff/haisram6.toml trim --corner CORNER -j 2``). The paused
+bench's runs are ``/tmp/s1/trim_tt`` and ``/tmp/s1/trim_fast``, and those of the present bench are
+``/tmp/trimrun/tt`` and ``/tmp/trimrun/fast``, each with the nominal run, 16 samples and 16 samples at
+0.5 V. The paused tt run was stopped after its eighth sample at 0.5 V, and two of the paused fast runs at
+0.5 V gave no figure, so those runs are not compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs compared
+     - Same trim_code and write_ok
+     - Largest change of ftb_mv where they agree
+     - CPU per run (s)
+   * - tt
+     - 26
+     - 26
+     - 0.23
+     - 75.6
+   * - fast
+     - 31
+     - 29
+     - 0.40
+     - 55.8
+
+Every run that was compared found code 1, and margin_mv agreed within 0.01 mV wherever both benches
+wrote. The two runs that differ are fast samples 6 and 16, where the paused bench lost cells that are
+never accessed at the first step after the resume at 182.11 us and failed with 4 and 10 errors. At sample
+6 cells 1 and 5 fell from 1 to 0, and at sample 16 cells 3 and 13 fell and cells 4, 6 and 14 rose. The
+present bench kept every cell in both samples and wrote with 324.71 and 324.63 mV of margin
+(``doc/failures/trim_resume_upset_fast.md``). tt sample 6 fails in both benches with the same 2 errors,
+since the write of 1 to row 0 after the search left the cell at 0 and its read returned 0. That run never
+paused in the present bench, so the failure is the circuit's.
+
+The CPU per run is the user time of the whole ``signoff sim`` run divided by its 33 runs, beside other jobs
+on the machine. Fast samples 6 and 2 run by hand as two pairs at a similar load took 69.3 and
+62.9 s of CPU with the present bench (``/tmp/trimrun/n_fast6`` and ``n_fast2``) and 59.1 and 61.9 s with
+the paused bench (``/tmp/trimrun/p_fast6`` and ``p_fast2``). Both benches end those runs at 335.2 us.
+
 Checks against the earlier bench
 --------------------------------
 

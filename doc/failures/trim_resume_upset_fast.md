@@ -30,3 +30,8 @@ netlist (trim, fast, schematic, `/tmp/trimrun/h_fast6` and `/tmp/trimrun/h_fast2
 182.11 us as before and kept every cell. At sample 6, cells 1 and 5 held 649.9 mV at the checks after the
 first write and at the end (0.27 mV in the run that paused), and the sample wrote with 0 errors, 324.71 mV
 of margin and 86.57 mV of ftb (86.43 mV before). Sample 2 wrote with 324.73 mV of margin.
+
+The whole bench at fast (`/tmp/trimrun/fast`) agreed with the paused run of the same seeds
+(`/tmp/s1/trim_fast`) in trim_code and write_ok on every sample but 6 and 16. Sample 16 had lost five cells
+at the same resume (cells 3 and 13 fell, cells 4, 6 and 14 rose) and failed with 10 errors, and it now
+writes with 324.63 mV of margin.
