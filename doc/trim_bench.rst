@@ -12,17 +12,56 @@ their gate and wire load stays on the wordlines (15 fF each) and on ftb (20 fF).
 Operation
 ---------
 
-One ngspice run carries a whole sample. At nominal tt the verified rows are first written and read with
-the default code, as an untrimmed part does. The search then tries codes 0 to 5 on row 15 in the order of
-the search logic, and the run pauses after the second read of each code. ``.control`` logic compares the
-two reads with half the supply, as the bench does afterwards, and resumes only while a read is wrong. At
-the first pass it alters one of six selector sources, which hands every pin from the search's waveform to
-the waveform of that code's verification, and the run goes on with the rows written and read with the
-found code. The pins of the cycle after a decision are already set when the decision falls, so the
-verification starts one cycle later, and that cycle is the next code's first write (the inverse
-checkerboard to row 15 with code 5), which leaves every cell as it was. Where no code passes, the run ends
-after code 5 and the bench prints the strongest code's figures. The script judges the reads again from
-the log and fails if the run switched after another code than the reads pass.
+One ngspice run carries a whole sample, as one transient from the operating point to its end that is never
+paused and resumed. At nominal tt the verified rows are first written and read with the default code, as
+an untrimmed part does. The search then tries codes 0 to 5 on row 15 in the order of the search logic, and
+the circuit of the deck takes the search's decision. Each of the two reads of a code is held from its
+sample time, the code passes when both held reads are on the right side of half the supply, and the
+selector of the first passing code rises over 5 ns just after that code's second read. The selector hands
+every pin from the search's waveform to the waveform of that code's verification, and the run goes on with
+the rows written and read with the found code. The pins of the cycle after a decision are already set when
+the decision falls, so the verification starts one cycle later, and that cycle is the next code's first
+write (the inverse checkerboard to row 15 with code 5), which leaves every cell as it was.
+
+The run stops where done rises (``stop when v(done) > 0.5``), 0.5 us after the last measure of the chosen
+verification, or 0.5 us after the second read of code 5 where no code passes. The control block then
+takes the code whose selector rose (search_passed), measures the search up to that code and the
+verification after it, and the bench prints the strongest code's figures where no code passed. The script
+judges the reads again from the log and fails if the selector that rose is not the one of the first code
+that the reads pass.
+
+.. list-table:: Decision nodes of code C
+   :header-rows: 1
+
+   * - Node
+     - Element
+     - Value
+   * - held_rN
+     - 1 pF, charged by 100 uS times sample_rN times (dout minus held_rN)
+     - dout of read rN, sampled in the 100 ns that end at its measure time
+   * - passC
+     - behavioural voltage
+     - 1 when both reads of code C are on the right side of half the supply
+   * - firstC
+     - behavioural voltage
+     - passC with no earlier pass, from the second read's sample time (readyC)
+   * - chosenC
+     - switch from 1 V (choice, 1 mOhm and 1 TOhm) onto 1 MOhm, closed by firstC
+     - 1 after the first pass at code C
+   * - selC
+     - behavioural voltage
+     - chosenC rising over 5 ns from 5 ns after the second read (decideC)
+   * - done
+     - behavioural voltage
+     - selC times the end of verification C, or no pass times the end after code 5
+
+The held nodes draw no current from dout and have 1 TOhm to ground, which moves a held read by less than
+1 mV over the run. The switch is placed between the decision and the selectors because a behavioural
+selector computed from the held nodes ties them into the matrix rows of every pin through its zero
+derivatives, and such a deck took some 24 Newton iterations per time step (a fast sample had not ended
+after 8 minutes of CPU). With the switch the first 200 us of fast sample 6 took 2,122 time points and
+44.4 s of CPU, against 2,050 and 42.0 s for the earlier deck without the decision nodes, both run to
+200 us without a pause (``/tmp/trimrun/dbg``, ``s200`` and ``old200``).
 
 The run starts at rest. The pins begin at the levels of the idle macro of ``benches/idle_state.txt``
 (address 0, write enable and data low, code 2, pd 0), out of hold, and move to the first access 1 us
@@ -63,6 +102,49 @@ puts 474.1 fF on go, 121.6 fF on wqb and 16.1 to 16.7 fF on each address line.
      - largest ftb in the verification's write cycles, or in the strongest code's block after trim_code 7
    * - default_ok, default_margin_mv
      - the rows written and read with the default code, at nominal tt only
+
+Checks against the run that paused
+----------------------------------
+
+The decision in the circuit was checked against the bench that paused after each code and resumed, on the
+same seeds (trim, schematic, ``signoff sim signoff/haisram6.toml trim --corner CORNER -j 2``). The paused
+bench's runs are ``/tmp/s1/trim_tt`` and ``/tmp/s1/trim_fast``, and those of the present bench are
+``/tmp/trimrun/tt`` and ``/tmp/trimrun/fast``, each with the nominal run, 16 samples and 16 samples at
+0.5 V. The paused tt run was stopped after its eighth sample at 0.5 V, and two of the paused fast runs at
+0.5 V gave no figure, so those runs are not compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs compared
+     - Same trim_code and write_ok
+     - Largest change of ftb_mv where they agree
+     - CPU per run (s)
+   * - tt
+     - 26
+     - 26
+     - 0.23
+     - 75.6
+   * - fast
+     - 31
+     - 29
+     - 0.40
+     - 55.8
+
+Every run that was compared found code 1, and margin_mv agreed within 0.01 mV wherever both benches
+wrote. The two runs that differ are fast samples 6 and 16, where the paused bench lost cells that are
+never accessed at the first step after the resume at 182.11 us and failed with 4 and 10 errors. At sample
+6 cells 1 and 5 fell from 1 to 0, and at sample 16 cells 3 and 13 fell and cells 4, 6 and 14 rose. The
+present bench kept every cell in both samples and wrote with 324.71 and 324.63 mV of margin
+(``doc/failures/trim_resume_upset_fast.md``). tt sample 6 fails in both benches with the same 2 errors,
+since the write of 1 to row 0 after the search left the cell at 0 and its read returned 0. That run never
+paused in the present bench, so the failure is the circuit's.
+
+The CPU per run is the user time of the whole ``signoff sim`` run divided by its 33 runs, beside other jobs
+on the machine. Fast samples 6 and 2 run by hand as two pairs at a similar load took 69.3 and
+62.9 s of CPU with the present bench (``/tmp/trimrun/n_fast6`` and ``n_fast2``) and 59.1 and 61.9 s with
+the paused bench (``/tmp/trimrun/p_fast6`` and ``p_fast2``). Both benches end those runs at 335.2 us.
 
 Checks against the earlier bench
 --------------------------------
@@ -395,7 +477,8 @@ moved from row 15 to row 0, and wl0 never rose (``doc/failures/row_select_late_s
 replicas ended the write of 0 before the cell flipped, at sample 2 on row 0 and at sample 4 on row 15 at every
 code (``doc/failures/write0_short_pulse_fs.md``). Both are the design's. At fast sample 2 the cells were upset
 by ngspice where the run resumed after the decision, and a run without the pause kept them
-(``doc/failures/trim_resume_upset_fast.md``), so that error is the bench's and is not yet mended.
+(``doc/failures/trim_resume_upset_fast.md``), so that error was the bench's. The bench now decides in the
+circuit and never resumes (see the comparison below).
 
 The same runs also ran trimmed_write_0v5 at each corner, which the limits ask for at tt only. At 0.5 V every
 sample of slow and sf found no code (trim_code 7), every sample of fast found code 1 and wrote, and at fs the
