@@ -28,3 +28,10 @@ on samples 1 to 15 (``/tmp/s7/trim_sf``, sample 16 not run). The write pulse at 
 the write closes 20.2 us after the edge, against 20.2 us for the slowest read (periph_timing, sf, schematic,
 ``/tmp/s7/pt_sf``). The attempts on the way are listed in doc/failures/write0_short_pulse_fs.md. virVDD above VDD
 is not mended.
+
+In the whole macro the write at sf now sets the cycle: function_cycle is 20.95 us at sf against its limit of
+21 us (function, sf, schematic, ``/tmp/s8/function_sf``), where reads set it at 20.65 us before. A nor that trips
+higher on wrqb (its nfet at l 2 and both pfets at 4 um) ended the write of 1 later, not earlier, at 15.9 us at sf
+and 12.8 us at slow (periph_timing, schematic, ``/tmp/s9/pt_*``), because its larger gates load the replica's own
+node, and it was not kept. The slow fall of wl (3.5 us at sf, pending as wordline_fall) is the larger part of
+what follows the pulse.
