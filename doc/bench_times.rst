@@ -201,7 +201,7 @@ well bias runs write their deck and log within one second, so their share is tak
      - 9.5
 
 The macro's configuration sums to about 307 core-minutes, and the whole ``.ci/run`` took 74 minutes
-of wall-clock time (it stopped after the macro's configuration, as below),, against 368 for the run of commit 4976efb. The trim
+of wall-clock time (it stopped after the macro's configuration, as below), against 368 for the run of commit 4976efb. The trim
 samples fell from about half of that run to 88 core-minutes, because the search and its verification are
 one run a sample and the slice's operating point converges at once. The whole-macro benches now solve a
 clamped operating point of 4 to 6 minutes before their transients. The sum is still over the 240
@@ -209,3 +209,76 @@ core-minutes that a machine of 2 cores needs (``two_cores`` in signoff/pending).
 for four rows of signoff/pending under which nothing failed (function, read_access, read_access_sf and
 function_cycle), which were removed afterwards, so the column's own configuration did not run in it and
 is not counted here.
+
+Write replicas on the regenerating nodes
+----------------------------------------
+
+The write replicas sensed on the nodes that regenerate, the trim search decided inside the circuit and the
+binned-model check went through a sign-off run on a clean clone (commit 336cbc2, ``.ci/run``, eight jobs,
+three whole-macro slots, this machine with 8 cores and no other runs beside it). The times are taken as in
+the section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - Time of one run
+     - Sum (core-minutes)
+   * - function
+     - tt, slow, fast, sf, fs
+     - 1 each
+     - 29.2, 20.0, 21.0, 33.3 and 37.5 min
+     - 140.9
+   * - read_access
+     - slow, sf
+     - 1 each
+     - 5.1 and 13.6 min
+     - 18.6
+   * - average_current
+     - tt
+     - 1
+     - 18.4 min
+     - 18.4
+   * - standby
+     - tt, slow, fast, sf, fs
+     - 1 each
+     - 0.8, 1.0, 0.5, 2.0 and 0.5 min
+     - 4.8
+   * - retention, 0.4 V
+     - tt
+     - 1
+     - 0.8 min
+     - 0.8
+   * - hold_ratio
+     - tt
+     - 1
+     - 0.6 min
+     - 0.6
+   * - hold_snm
+     - every corner
+     - 30 each
+     - 0.14 to 0.18 min on average, 0.24 min at most
+     - 24.4
+   * - trim
+     - tt (with the nominal run), slow, fast, sf, fs
+     - 17, 16, 16, 16, 16
+     - 1.06, 0.73, 0.91, 0.82 and 0.89 min on average, 1.45 min at most
+     - 71.6
+   * - trim, 0.5 V
+     - tt
+     - 16
+     - 0.69 min on average
+     - 11.0
+   * - trim_timing
+     - slow, sf
+     - 1 each
+     - 3.7 min each
+     - 7.4
+
+The macro's configuration sums to about 298 core-minutes, and the whole ``.ci/run``, both configurations
+included, took 65.7 minutes of wall-clock time. The trim samples no longer stop and resume, which costs
+about 9% a sample at fast (``doc/trim_bench.rst``), and the function bench took 7.6 core-minutes more
+than in the run above, so the sum is still over the 240 core-minutes that a machine of 2
+cores needs (``two_cores`` in signoff/pending). No run with two cores has been made.

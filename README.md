@@ -22,32 +22,33 @@ every block, and `doc/design_review.rst` the review findings with the runs that 
 
 ## Results
 
-The figures below are schematic figures of the macro on the stored end-state cycle. Rows marked CI come from
-the sign-off run of commit 64dc895 on a clean clone (`.ci/run`, eight jobs), which ran every bench of the
-macro's configuration and ended with SIGNOFF FAIL only for four rows of `signoff/pending` that its
-figures had met, since removed. No whole-macro bench has run on the extracted column yet (`layout_in_macro` in
-`signoff/pending`), so read_access, standby_current, hold_current_ratio and average_current are still
-judged on the schematic column with estimated wire loads.
+The figures below are schematic figures of the macro on the stored end-state cycle, with the write replicas
+sensed on the nodes that regenerate. Rows marked CI come from the sign-off run of commit 336cbc2 on a clean
+clone (`.ci/run`, eight jobs, 65.7 minutes), which ended SIGNOFF OPEN for the macro, with only the rows of
+parts not yet built failing, and SIGNOFF PASS for the drawn column's configuration. The whole-macro benches
+still simulate the column's schematic with estimated wire loads: a run with the column's layout key put
+read_access over its limit on the extracted column (`layout_in_macro` in `signoff/pending`), so
+read_access, standby_current, hold_current_ratio and average_current are judged on the schematic column.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | function_tt | 0 errors at tt | 0 errors, trim_code 1 | CI | met |
 | function | 0 errors, every corner | 0 errors at tt, slow, fast, sf and fs, trim_code 1 at each | CI | met |
-| function_cycle (project row) | at most 21 us, slow and sf | 20.35 us at slow, 20.65 us at sf (2.03 at tt, 0.18 at fast, 1.49 at fs) | CI | met |
-| read_access | at most 5 us, slow, extracted | 4.90 us on the schematic, read margin 13.7 us | CI | met on the schematic |
-| read_access_sf (project row) | at most 5 us, sf | 3.80 us, read margin 12.9 us | CI | met |
-| hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | about 115 at tt, 109 at slow, 119 at fast, 122 at sf and 55 at fs (mV) | CI | met |
-| trimmed_write | 1 on every sample | samples that write: 16 of 16 at slow, 15 at tt, 14 at fast, 10 at sf, 10 at fs | CI | not met |
+| function_cycle (project row) | at most 21 us, slow and sf | 20.34 us at slow, 20.98 us at sf (2.02 at tt, 0.19 at fast, 3.27 at fs) | CI | met, 0.02 us to spare at sf |
+| read_access | at most 5 us, slow, extracted | 4.91 us on the schematic, read margin 13.6 us | CI | met on the schematic |
+| read_access_sf (project row) | at most 5 us, sf | 3.83 us, read margin 12.9 us | CI | met |
+| hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | 55.9 mV at fs, the lowest corner | CI | met |
+| trimmed_write | 1 on every sample | 16 of 16 samples write at each of tt, slow, fast, sf and fs, each with code 1 | CI | met |
 | default_write | 1 at tt | 1, margin 300 mV | CI | met |
-| standby_current | at most 3 uA, fast | 0.522 uA | CI | met |
-| hold_droop_vdd | 50 to 120 mV | 84.1 to 89.2 at tt, 92.2 to 97.3 at slow, 99.9 to 105.7 at fast, 102.7 to 109.7 at sf, 96.2 to 101.7 at fs | CI | met |
-| hold_droop_gnd | 50 to 120 mV | 96.7 to 97.1 at tt, 92.8 to 101.4 at slow, 75.4 to 76.6 at fast, 64.3 to 91.2 at sf, 53.4 to 54.6 at fs | CI | met |
+| standby_current | at most 3 uA, fast | 0.521 uA | CI | met |
+| hold_droop_vdd | 50 to 120 mV | 84.0 to 109.6 mV over every column and corner, highest at sf | CI | met |
+| hold_droop_gnd | 50 to 120 mV | 52.0 to 100.2 mV over every column and corner, lowest at fs | CI | met |
 | hold_current_ratio | at least 1.5, tt | 5.46 | CI | met |
-| average_current | at most 1 uA, tt | 0.102 uA | CI | met |
-| trim_settle | at most 15.25 us, slow | 10.2 us | CI | met |
-| trim_settle_sf (project row) | at most 30.5 us, sf | 8.09 us | CI | met |
-| wellbias rows (project rows and wellbias_startup) | see `signoff/haisram6.toml` and the limits | bias 278.7 mV at slow, 325.7 at sf, 241.3 at tt, 64.3 at fs, 150.3 at fast; settling at most 290 us; 19.9 nA at tt, 76.2 nA at fast | CI | met |
-| column_hold_droop (column configuration) | 50 to 120 mV, extracted | 68.0 to 108.7 mV over both rails and five corners | an earlier `signoff run signoff/haisram6_column.toml` | met |
+| average_current | at most 1 uA, tt | 0.103 uA | CI | met |
+| trim_settle | at most 15.25 us, slow | 10.22 us | CI | met |
+| trim_settle_sf (project row) | at most 30.5 us, sf | 8.12 us | CI | met |
+| wellbias rows (project rows and wellbias_startup) | see `signoff/haisram6.toml` and the limits | bias 278.3 mV at slow, 325.3 at sf, 64.0 at fs, 149.9 at fast; settling at most 289 us; 19.9 nA at tt, 76.2 nA at fast | CI | met |
+| column_hold_droop (column configuration) | 50 to 120 mV, extracted | 57.6 to 103.9 mV over both rails and five corners | CI | met |
 | model_access, logic_bench, logic_reset, flow_route, flow_slack_slow, flow_slack_fast | | no bench yet | | not built |
 | hold_retention_0v4, trimmed_write_0v5 | stretch | retention 0 errors at 0.4 V; at 0.5 V all 16 samples at tt write with code 1 | CI | met (stretch) |
 
@@ -84,7 +85,7 @@ raises wl through a kit NAND of go and a row-and-write select that settles while
 column's wide header and footer off so that only the narrow pair feeds the rails, and drives every bitline
 to din. A read pulse ends when a replica bitline crosses its sense threshold, and pd sets how many replica
 cells charge it. A write pulse ends once two write replicas, one written with 1 and one with 0 through rails
-of their own, have flipped and the replica wl is up. The falling clk edge ends any pulse still open, and the
+of their own, have flipped on the nodes that regenerate and the replica wl is up. The falling clk edge ends any pulse still open, and the
 bitlines are pre-discharged only from the stored state, never from clk. At the end of a read the dout
 keeper is enabled before the tri-state driver lets go.
 
