@@ -188,7 +188,7 @@ xpzr zrq pdisb vdd vnwp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * zrqb rises only to the drooped zvvdd, so its inverter has a wide nfet and trips low
 xnzrn zrqn zrqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpzrn zrqn zrqb vdd vnwp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wrqb falls only to the raised wvgnd, so the nor trips on it high, with a long nfet
+* the long nfet on wrqb keeps wflip low until wrqb is near the raised wvgnd it falls to (0.08 to 0.2 V)
 xnwf1 wflip zrqn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnwf2 wflip wrqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpwf1 wfa zrqn vdd vnwp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

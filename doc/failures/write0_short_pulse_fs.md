@@ -60,7 +60,7 @@ those of the same sample.
    sample 5 still lost its write of 1, because at sf the write of 1 waits on the other node of the cell, which a
    stronger pull-down of wrq hardly slows (write pulse 10.50 us against 10.34 us). At slow the write pulse grew
    from 8.4 to 10.6 us. Replaced by attempt 3.
-3. As attempt 2, with wflip taken from the regenerated nodes (a nor that trips high on wrqb, and zrqb through an
+3. As attempt 2, with wflip taken from the regenerated nodes (a nor with a long nfet on wrqb, and zrqb through an
    inverter with a wide nfet). sf sample 5 and tt sample 6 then wrote, but at sf the write pulses ran to the
    falling clk edge (15.9 us, the replica written with 1 flipping at 16.1 us) and the write closed 20.67 us
    after the edge. The weaker replicas add nothing that the regenerated nodes do not already wait for, so the

@@ -17,5 +17,5 @@ cells of the column do. The write of 1 now ends by itself 10.3 us after the edge
 write margins of 1.0 us at sf and 1.7 us at slow (periph_timing, slow and sf, schematic).
 
 The written nodes in turn ended writes that a slow mismatch cell lost (doc/failures/write_pulse_mismatch_cell.md).
-wflip is again taken from the nodes that regenerate, now through a nor that trips on wrqb while it is still high,
-so that the write of 1 at sf ends on the replica 15.45 us after the edge, before the falling clk edge would end it.
+wflip is again taken from the nodes that regenerate, now through a nor with a long nfet on wrqb,
+which rises once wrqb is near the raised wvgnd, and zrqb through an inverter with a wide nfet, so that the write of 1 at sf ends on the replica 15.45 us after the edge, before the falling clk edge would end it.

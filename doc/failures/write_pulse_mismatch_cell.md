@@ -20,8 +20,9 @@ which slows the fall of qb further.
 
 ## Fix
 
-wflip is taken from the nodes that regenerate: a nor that trips on wrqb while it is still high, with a long
-0.42 um nfet against 2 um pfets, and zrqb through an inverter with a 1 um nfet and a long 0.42 um pfet, since zrqb
+wflip is taken from the nodes that regenerate: a nor on wrqb, with a long
+0.42 um nfet against 2 um pfets, which rises once wrqb is down near the raised wvgnd (wflip crossed half
+VDD with wrqb at 82 mV at slow, 198 mV at sf and 80 mV at fs, periph_timing, ``/tmp/s7/pt_*``), and zrqb through an inverter with a 1 um nfet and a long 0.42 um pfet, since zrqb
 rises only to the drooped zvvdd. A replica now counts as written once its own latch has turned. tt sample 6 and sf
 sample 5 then wrote (hand reruns with the sign-off start-up lines, ``/tmp/s4/t_*``), and the trim bench at sf wrote
 on samples 1 to 15 (``/tmp/s7/trim_sf``, sample 16 not run). The write pulse at sf grew from 10.3 to 15.45 us and
@@ -30,8 +31,8 @@ the write closes 20.2 us after the edge, against 20.2 us for the slowest read (p
 is not mended.
 
 In the whole macro the write at sf now sets the cycle: function_cycle is 20.95 us at sf against its limit of
-21 us (function, sf, schematic, ``/tmp/s8/function_sf``), where reads set it at 20.65 us before. A nor that trips
+21 us (function, sf, schematic, ``/tmp/s8/function_sf``), where reads set it at 20.65 us before. A nor meant to trip
 higher on wrqb (its nfet at l 2 and both pfets at 4 um) ended the write of 1 later, not earlier, at 15.9 us at sf
-and 12.8 us at slow (periph_timing, schematic, ``/tmp/s9/pt_*``), because its larger gates load the replica's own
-node, and it was not kept. The slow fall of wl (3.5 us at sf, pending as wordline_fall) is the larger part of
+and 12.8 us at slow (periph_timing, schematic, ``/tmp/s9/pt_*``), perhaps because its larger gates load the replica's own
+node, which no rerun checked, and it was not kept. The slow fall of wl (3.5 us at sf, pending as wordline_fall) is the larger part of
 what follows the pulse.
