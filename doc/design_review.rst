@@ -406,3 +406,9 @@ order in which they were raised.
      - minor
      - Both devices have five fingers, drawn the same way in the rails (doc/failures/binned_model_width.md).
      - ``make binned`` (``scripts/binned_models.py``, ``tests/test_binned_models.py``), run by ``make test``.
+   * - 46
+     - The documents gave no wait after power-up, and gave trimmed_write and read_access as met where the drawn
+       column misses them.
+     - major
+     - README and signoff/pending state the wait and both misses.
+     - No bench; ``layout_in_macro`` in signoff/pending.

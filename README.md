@@ -35,10 +35,10 @@ read_access, standby_current, hold_current_ratio and average_current are judged 
 | function_tt | 0 errors at tt | 0 errors, trim_code 1 | CI | met |
 | function | 0 errors, every corner | 0 errors at tt, slow, fast, sf and fs, trim_code 1 at each | CI | met |
 | function_cycle (project row) | at most 21 us, slow and sf | 20.34 us at slow, 20.98 us at sf (2.02 at tt, 0.19 at fast, 3.27 at fs) | CI | met, 0.02 us to spare at sf |
-| read_access | at most 5 us, slow, extracted | 4.91 us on the schematic, read margin 13.6 us | CI | met on the schematic |
-| read_access_sf (project row) | at most 5 us, sf | 3.83 us, read margin 12.9 us | CI | met |
+| read_access | at most 5 us, slow, extracted | 4.91 us on the schematic column, read margin 13.6 us (CI); 7.80 us at slow on the extracted column (the run with the column's layout key in `doc/failures/read_access_extracted_bitline.md`) | CI, extracted run | missed on the extracted column (7.80 us at slow), pending |
+| read_access_sf (project row) | at most 5 us, sf | 3.83 us, read margin 12.9 us, on reads that follow a read, with no write to the column in the previous cycle; a read in the cycle right after a write to the same column is slower at sf | CI | met for reads that follow a read |
 | hold_snm | at least 40 mV, mean minus 3 sigma of 30 samples | 55.9 mV at fs, the lowest corner | CI | met |
-| trimmed_write | 1 on every sample | 16 of 16 samples write at each of tt, slow, fast, sf and fs, each with code 1 | CI | met |
+| trimmed_write | 1 on every sample | schematic column: 16 of 16 samples write at each of tt, slow, fast, sf and fs, each with code 1 | CI | met on the schematic column; on the drawn column writes at the found code fail on some mismatch samples at tt, slow and sf, and reads fail on some at sf, because the write replicas do not carry the drawn cell's wiring and end the pulse before the slowest drawn cells flip |
 | default_write | 1 at tt | 1, margin 300 mV | CI | met |
 | standby_current | at most 3 uA, fast | 0.521 uA | CI | met |
 | hold_droop_vdd | 50 to 120 mV | 84.0 to 109.6 mV over every column and corner, highest at sf | CI | met |
@@ -75,6 +75,10 @@ Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Access cycle
 
+The first rising edge of clk, trim_start's clearing edge included, must come at least 32 clock cycles (977 us)
+after VDD is up, the start-up time that the well bias row (wellbias_startup) allows. Accesses right after a fast
+supply ramp fail at the slow corner, while every column's idle virGND drains and vnwp settles.
+
 Every access ends on a stored state. While it is set the input latches are transparent, every bitline is
 held at VSS and no pulse can start. It is set once the pulse has ended, the wordline is down and the write
 and read enables are off, and only the next rising edge of clk clears it. That edge closes the latches and
@@ -91,7 +95,7 @@ keeper is enabled before the tri-state driver lets go.
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk | in | rising edge starts an access, 32.768 kHz |
+| clk | in | rising edge starts an access, 32.768 kHz; the first rising edge at least 32 cycles (977 us) after VDD is up |
 | addr[3:0], din[15:0], we | in | taken at the rising edge of clk, may change from 1 us after it |
 | dout[15:0] | out | read data, held until the next read |
 | hold_en | in | weakens the wide rail pair while clk is stopped |

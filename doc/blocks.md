@@ -76,7 +76,7 @@ a series pair of nfets in each copy, so the clear takes one falling stage after 
 pdis are low and the replica row shows the old row off (rwlb near VDD and rwl near VSS), and it is held until done or
 the falling edge. done latches the replica bitline sense `rs` in a read. In a write it latches both write replicas
 flipped, taken from the nodes that regenerate (wrqb down and zrqb up), with the replica wl up, so that a slow
-mismatch cell is covered (doc/failures/write_pulse_mismatch_cell.md). It is cleared through len, the
+mismatch cell of the schematic column is covered (doc/failures/write_pulse_mismatch_cell.md). It is cleared through len, the
 input that also holds go off. The replica row is driven by the same kit cells as a real row, with a row of 16 cells
 and the row's wire load. The go buffer drives the row drivers and three nand gates (kon, wdeb and wrpb) that derive
 the read and write enables from go and the write flag.
